@@ -1,0 +1,26 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# post_phase.py : I-to-Q phase error of the phase bench
+# ---------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+from gabrix import measure, waveform
+
+CYCLES = 20
+VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))
+
+try:
+    waves = waveform.read(Path(os.environ["SIGNOFF_DIR"]) / "lo.dat")
+    rises = measure.crossings(waves.time, waves["lo_i"], VDD / 2, "rise")
+    if len(rises) < CYCLES + 1:
+        raise measure.MeasureError(f"{len(rises)} I edges, {CYCLES + 1} needed")
+    start = rises[-(CYCLES + 1)] - 1e-12
+    error = measure.phase_error_deg(waves.time, waves["lo_i"], waves["lo_q"],
+                                    VDD / 2, start)
+except (KeyError, waveform.WaveformError, measure.MeasureError) as problem:
+    print(f"post_phase: {problem}", file=sys.stderr)
+    sys.exit(1)
+
+print(f"phase_error_deg = {error:.4f}")

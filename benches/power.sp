@@ -1,0 +1,28 @@
+Gabrix enabled power
+* ---------------------------------------------------------------------------
+* power.sp : whole generator enabled at the typical code
+* ---------------------------------------------------------------------------
+.include $ROOT/spice/gabrix.spice
+.include $ROOT/benches/fixture.spice
+
+* bench cells run from vbench, so vdd carries the generator alone
+Vdd    vdd    0  {vdd}
+Vbench vbench 0  {vdd}
+Xref   iref 0  gabrix_reference
+Xpd    pd vbench 0  gabrix_pd_control release_ns=2
+Xtrim  trim0 trim1 trim2 trim3 trim4 vbench 0  gabrix_trim_word bit0=0 bit1=1 bit2=0 bit3=1 bit4=1
+Xdut   iref pd trim0 trim1 trim2 trim3 trim4 lo_i lo_q lo_ib lo_qb tap_i tap_q vdd 0  gabrix
+Xloads lo_i lo_q lo_ib lo_qb tap_i tap_q pd vbench 0  gabrix_loads
+
+.tran 2p 50n 0 5p
+.control
+save v(lo_i) v(vdd) i(Vdd)
+run
+let half = v(vdd)[0]/2
+meas tran window_start when v(lo_i)=$&half rise=1 td=38n
+meas tran window_stop  when v(lo_i)=$&half rise=9 td=38n
+meas tran idd_mean avg i(Vdd) from=window_start to=window_stop
+let power_mw = -idd_mean*{vdd}*1e3
+print power_mw
+.endc
+.end

@@ -1,0 +1,117 @@
+==========================
+Gabrix design review table
+==========================
+
+1. Review
+=========
+
+The architecture was reviewed before any circuit was drawn, by reading and hand
+calculation against the kit's models and Liberty files. A second reading of the
+plan and the specification added cases R1 to R3. Each case that held is listed
+below with its severity, the fix taken, and the bench or run that shows it.
+Status says whether that bench exists and passes in this release.
+
+2. Findings
+===========
+
+The table below holds every finding. A bench named as not built yet is on the
+pending list in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The trim span was taken as the current span. With a stage delay of
+       a/I + b and a slow fully-on ring, codes 0 to 31 span only 1.13:1 and a
+       slow corner stays 11% low.
+     - serious
+     - Frequency is budgeted as a/I + b. Starving devices are wide and each
+       ring node carries one minimum tap inverter. The base leg and LSB were
+       set from a and b of the ring alone at tt, ss_hot and ff_cold.
+     - ``ring_sweep`` bench (a, b, fully-on frequency), ``trim`` bench
+       (trim_step), ``lo`` bench (trim_error) at every corner.
+   * - DR2
+     - A kit flop or a TG flop with set and reset in its forward path misses
+       the 278 ps period at ss_hot.
+     - serious
+     - One TG and one inverter in each latch's forward path, set and reset in
+       the clocked feedback gates, buffered Q. Budget 200 ps at ss_hot.
+     - ``flop`` bench with the real clock buffer, run before the register was
+       built, and the function_corners row.
+   * - DR3
+     - A reset released on a falling clock edge can meet the next rising edge,
+       so one flop leaves reset a cycle early and 1100 or 0000 circulates.
+     - serious
+     - The register clock is gated. Reset falls with pd while no clock reaches
+       the register, and the gate opens only while clk is low.
+     - ``startup`` bench (wrong_sequences) at every corner. The start-up run
+       over 20 mismatch samples is not built yet.
+   * - DR4
+     - Releasing after four edges lets restorer runts reach the register.
+     - serious
+     - The release counter counts 64 edges, longer than the restorer's start-up.
+     - ``restorer`` bench (startup_ns) and ``startup`` bench at every corner.
+   * - DR5
+     - The bias legs kick the shared iref gate line at release, and the current
+       settles only after about 82 ns.
+     - serious
+     - Small mirror gate area, a moderate-inversion iref diode, and a MIM
+       capacitor driven by the opposite pd edge to cancel the kick.
+     - ``bias_release`` bench (settling time) and ``startup`` bench.
+   * - DR6
+     - 0.5 degree systematic and 0.9 degree one-sigma error pass all 20 mismatch
+       samples with only 76% probability.
+     - serious
+     - Budgets of 0.4 degree systematic and 0.6 degree one sigma at tt, with
+       matched flop, clock-branch and driver devices.
+     - ``phase`` bench over 20 mismatch samples at tt (phase_error_mismatch).
+   * - DR7
+     - The prescaler flop cannot clock on a 25% pulse at slow corners.
+     - serious at the top codes
+     - A NOR set-reset latch gives a 50% tap of I, with an equal dummy on Q.
+     - ``lo`` bench prints tap_duty_pct and tap_freq_error_pct. The flow bench
+       with its pulse-width checks is not built yet.
+   * - DR8
+     - The phase-noise estimate left out the bias noise, about 10 dB over the
+       target on its own.
+     - moderate
+     - The estimate adds the bias-chain part, scaled by df/dI, to the ring part.
+     - ``phase_noise`` bench (stretch row), which prints both parts.
+   * - DR9
+     - With iref absent while enabled, the register can be left at 1100 or 0000.
+     - moderate
+     - No circuit fix, because self-correcting feedback costs a gate in every
+       3.6 GHz path. The reference must be present whenever pd is low, and a
+       pd cycle restores 1000.
+     - Not built yet: the bench that removes iref, restores it and cycles pd.
+   * - R1
+     - Duty, overlap, phase and trim are binding on the extracted core, but a
+       configuration of kind models judges the schematic only, so an extra
+       4 ps of drawn Q wire (1.3 degrees) or a core with DRC errors would pass.
+     - serious
+     - A second configuration of kind analog for gabrix_core, with its layout,
+       runs DRC, LVS and extraction, and the duty, overlap, phase and trim rows
+       there, with the mismatch samples, on the extracted core.
+     - Not built yet, with the core layout.
+   * - R2
+     - Fast silicon at 1.08 V is allowed by the ranges but paired by no CI
+       corner. There the intrinsic delay rises and code 0 may already be fast.
+     - serious
+     - The ring sweep and the trim bench were run at fast silicon and 1.08 V,
+       cold and hot. See section 3.
+     - ``trim`` bench at ff_cold and ff_hot with vdd = 1.08 V.
+   * - R3
+     - The result counter runs only on the LO under test. After a good
+       measurement a stopped LO leaves the old count and pass readable.
+     - serious
+     - Every start clears pass and invalidates the count from clk_ref. If the LO
+       domain does not acknowledge within a fixed number of clk_ref cycles,
+       done is asserted with count 0 and pass 0.
+     - Not built yet, with the test logic. Its bench must stop the LO after a
+       good measurement.

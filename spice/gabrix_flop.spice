@@ -1,0 +1,56 @@
+* ---------------------------------------------------------------------------
+* gabrix_flop.spice : static TG master-slave flop with set and reset
+* ---------------------------------------------------------------------------
+.subckt gabrix_flop d clk clkb set reset q vdd vss
+
+* ---------------------------------------------------------------------------
+* Set and reset complements
+* ---------------------------------------------------------------------------
+XMNS  setb   set    vss    vss  sg13_lv_nmos w=0.42u l=0.13u ng=1  ; static control, minimum
+XMPS  setb   set    vdd    vdd  sg13_lv_pmos w=0.42u l=0.13u ng=1  ; static control, minimum
+XMNR  resetb reset  vss    vss  sg13_lv_nmos w=0.42u l=0.13u ng=1  ; static control, minimum
+XMPR  resetb reset  vdd    vdd  sg13_lv_pmos w=0.42u l=0.13u ng=1  ; static control, minimum
+
+* ---------------------------------------------------------------------------
+* Master latch, transparent while clk is low
+* ---------------------------------------------------------------------------
+XMNTM d      clkb   master vss  sg13_lv_nmos w=1.2u  l=0.13u ng=1  ; input pass gate, light load on the previous q
+XMPTM d      clk    master vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=1  ; input pass gate
+XMNIM masterb master vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2  ; drives the slave pass gate into the q buffer
+XMPIM masterb master vdd   vdd  sg13_lv_pmos w=2.4u  l=0.13u ng=2  ; 1.5x n for equal edges
+
+* clocked feedback, master = not((masterb or reset) and setb)
+XMNFM1 master clk    mfn1  vss  sg13_lv_nmos w=0.42u l=0.13u ng=1  ; weak keeper, clock device at the node
+XMNFM2 mfn1  masterb mfn2  vss  sg13_lv_nmos w=0.42u l=0.13u ng=1  ; weak keeper
+XMNFM3 mfn1  reset   mfn2  vss  sg13_lv_nmos w=0.42u l=0.13u ng=1  ; reset pulls master low
+XMNFM4 mfn2  setb    vss   vss  sg13_lv_nmos w=0.42u l=0.13u ng=1  ; set opens the pull-down
+XMPFM1 master clkb   mfp1  vdd  sg13_lv_pmos w=0.42u l=0.13u ng=1  ; weak keeper, clock device at the node
+XMPFM2 mfp1  masterb mfp2  vdd  sg13_lv_pmos w=0.42u l=0.13u ng=1  ; weak keeper
+XMPFM3 mfp2  reset   vdd   vdd  sg13_lv_pmos w=0.42u l=0.13u ng=1  ; reset opens the pull-up
+XMPFM4 mfp1  setb    vdd   vdd  sg13_lv_pmos w=0.42u l=0.13u ng=1  ; set pulls master high
+
+* ---------------------------------------------------------------------------
+* Slave latch, transparent while clk is high
+* ---------------------------------------------------------------------------
+XMNTS masterb clk    slave  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1  ; pass gate on the clk-to-q path
+XMPTS masterb clkb   slave  vdd sg13_lv_pmos w=2.0u  l=0.13u ng=2  ; wide p, the n side passes a weak high
+XMNIS slaveb slave  vss    vss  sg13_lv_nmos w=0.42u l=0.13u ng=1  ; feedback only, minimum off the q path
+XMPIS slaveb slave  vdd    vdd  sg13_lv_pmos w=0.63u l=0.13u ng=1  ; feedback only, 1.5x n
+
+* clocked feedback, slave = not((slaveb or set) and resetb)
+XMNFS1 slave  clkb   sfn1  vss  sg13_lv_nmos w=0.42u l=0.13u ng=1  ; weak keeper, clock device at the node
+XMNFS2 sfn1  slaveb  sfn2  vss  sg13_lv_nmos w=0.42u l=0.13u ng=1  ; weak keeper
+XMNFS3 sfn1  set     sfn2  vss  sg13_lv_nmos w=0.42u l=0.13u ng=1  ; set pulls slave low
+XMNFS4 sfn2  resetb  vss   vss  sg13_lv_nmos w=0.42u l=0.13u ng=1  ; reset opens the pull-down
+XMPFS1 slave  clk    sfp1  vdd  sg13_lv_pmos w=0.42u l=0.13u ng=1  ; weak keeper, clock device at the node
+XMPFS2 sfp1  slaveb  sfp2  vdd  sg13_lv_pmos w=0.42u l=0.13u ng=1  ; weak keeper
+XMPFS3 sfp2  set     vdd   vdd  sg13_lv_pmos w=0.42u l=0.13u ng=1  ; set opens the pull-up
+XMPFS4 sfp1  resetb  vdd   vdd  sg13_lv_pmos w=0.42u l=0.13u ng=1  ; reset pulls slave high
+
+* ---------------------------------------------------------------------------
+* Output buffer
+* ---------------------------------------------------------------------------
+XMNQ  q      slave  vss    vss  sg13_lv_nmos w=1.2u  l=0.13u ng=2  ; next d, driver input and wire, about 20 fF
+XMPQ  q      slave  vdd    vdd  sg13_lv_pmos w=1.8u  l=0.13u ng=2  ; 1.5x n for equal edges
+
+.ends gabrix_flop
