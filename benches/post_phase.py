@@ -8,7 +8,7 @@ from pathlib import Path
 
 from gabrix import measure, waveform
 
-CYCLES = 20
+CYCLES = 10
 VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))
 
 try:

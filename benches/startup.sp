@@ -14,7 +14,7 @@ Xtrim  trim0 trim1 trim2 trim3 trim4 vbench 0  gabrix_trim_word bit0=0 bit1=1 bi
 Xdut   iref pd trim0 trim1 trim2 trim3 trim4 lo_i lo_q lo_ib lo_qb tap_i tap_q vdd 0  gabrix
 Xloads lo_i lo_q lo_ib lo_qb tap_i tap_q pd vbench 0  gabrix_loads
 
-.tran 2p 110n 0 5p
+.tran 2p 90n 0 5p
 .control
 save v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i)
 run

@@ -9,9 +9,12 @@ ROOT        = Path(__file__).resolve().parents[1]
 CODES       = 32
 LO_PER_RING = 4
 
-# clk rises counted after the ring has run in
+# Ring periods are counted after a run-in. The bias moves by about
+# 0.4% over the first 10 ns as the running ring loads it, which a step
+# measurement can ignore and a trim search cannot.
 RING_RELEASE_NS = 0.1
 RUN_IN_NS       = 1.0
+SETTLED_NS      = 10.0
 RISES           = 8
 WINDOW_NS       = 4.5
 
@@ -41,7 +44,7 @@ Xtrim  trim0 trim1 trim2 trim3 trim4 vbench 0  gabrix_trim_word {trim_bits(code)
 """
 
 
-def front_end_deck(code, vdd):
+def front_end_deck(code, vdd, run_in_ns=RUN_IN_NS):
     """Bias, ring and restorer, with the core's clock inputs as a load.
 
     The bias and restorer start settled at their operating point, and only
@@ -57,21 +60,22 @@ Xrestorer ring_tap pd clk clkb vdd 0  gabrix_restorer
 Cclk      clk  0  10f  ; estimated core clock input
 Cclkb     clkb 0  10f  ; estimated core clock input
 
-.tran 2p {RUN_IN_NS + WINDOW_NS}n 0 10p
+.tran 2p {run_in_ns + WINDOW_NS}n 0 10p
 .control
 save v(xring.n1)
 run
-meas tran first when v(xring.n1)={vdd / 2} rise=1 td={RUN_IN_NS}n
-meas tran last  when v(xring.n1)={vdd / 2} rise={RISES + 1} td={RUN_IN_NS}n
+meas tran first when v(xring.n1)={vdd / 2} rise=1 td={run_in_ns}n
+meas tran last  when v(xring.n1)={vdd / 2} rise={RISES + 1} td={run_in_ns}n
 let ring_period = (last - first)/{RISES}
 print ring_period
 .endc
 """
 
 
-def ring_frequency(simulator, code):
-    """Settled ring frequency in Hz at one trim code."""
-    found = simulator.run(f"front_code{code:02d}", front_end_deck(code, simulator.vdd),
+def ring_frequency(simulator, code, run_in_ns=RUN_IN_NS):
+    """Ring frequency in Hz at one trim code, run_in_ns after the ring starts."""
+    deck = front_end_deck(code, simulator.vdd, run_in_ns)
+    found = simulator.run(f"front_code{code:02d}", deck,
                           expect=["ring_period"])
     period = found["ring_period"]
     if period <= 0:
@@ -79,7 +83,7 @@ def ring_frequency(simulator, code):
     return 1.0 / period
 
 
-def search_code(simulator, target_hz):
+def search_code(simulator, target_hz, run_in_ns=SETTLED_NS):
     """Binary search of the code whose ring frequency is nearest the target.
 
     Frequency rises with code, so five halvings bracket the target and the
@@ -89,7 +93,7 @@ def search_code(simulator, target_hz):
 
     def frequency(code):
         if code not in measured:
-            measured[code] = ring_frequency(simulator, code)
+            measured[code] = ring_frequency(simulator, code, run_in_ns)
         return measured[code]
 
     low, high = 0, CODES - 1

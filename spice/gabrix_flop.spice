@@ -14,10 +14,10 @@ XMPR  resetb reset  vdd    vdd  sg13_lv_pmos w=0.42u l=0.13u ng=1  ; static cont
 * ---------------------------------------------------------------------------
 * Master latch, transparent while clk is low
 * ---------------------------------------------------------------------------
-XMNTM d      clkb   master vss  sg13_lv_nmos w=1.2u  l=0.13u ng=1  ; input pass gate, light load on the previous q
-XMPTM d      clk    master vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=1  ; input pass gate
-XMNIM masterb master vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2  ; drives the slave pass gate into the q buffer
-XMPIM masterb master vdd   vdd  sg13_lv_pmos w=2.4u  l=0.13u ng=2  ; 1.5x n for equal edges
+XMNTM d      clkb   master vss  sg13_lv_nmos w=1.2u  l=0.13u ng=1  ; input pass gate, sized to the master inverter
+XMPTM d      clk    master vdd  sg13_lv_pmos w=2.4u  l=0.13u ng=2  ; 2x n, passes the rising edge
+XMNIM masterb master vss   vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1  ; fanout two into the slave pass gate and q buffer
+XMPIM masterb master vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=2  ; 2x n
 
 * clocked feedback, master = not((masterb or reset) and setb)
 XMNFM1 master clk    mfn1  vss  sg13_lv_nmos w=0.42u l=0.13u ng=1  ; weak keeper, clock device at the node
@@ -33,24 +33,22 @@ XMPFM4 mfp1  setb    vdd   vdd  sg13_lv_pmos w=0.42u l=0.13u ng=1  ; set pulls m
 * Slave latch, transparent while clk is high
 * ---------------------------------------------------------------------------
 XMNTS masterb clk    slave  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1  ; pass gate on the clk-to-q path
-XMPTS masterb clkb   slave  vdd sg13_lv_pmos w=2.0u  l=0.13u ng=2  ; wide p, the n side passes a weak high
-XMNIS slaveb slave  vss    vss  sg13_lv_nmos w=0.42u l=0.13u ng=1  ; feedback only, minimum off the q path
-XMPIS slaveb slave  vdd    vdd  sg13_lv_pmos w=0.63u l=0.13u ng=1  ; feedback only, 1.5x n
+XMPTS masterb clkb   slave  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=2  ; 2x n, passes the rising edge
 
-* clocked feedback, slave = not((slaveb or set) and resetb)
+* clocked feedback, slave = not((q or set) and resetb)
 XMNFS1 slave  clkb   sfn1  vss  sg13_lv_nmos w=0.42u l=0.13u ng=1  ; weak keeper, clock device at the node
-XMNFS2 sfn1  slaveb  sfn2  vss  sg13_lv_nmos w=0.42u l=0.13u ng=1  ; weak keeper
+XMNFS2 sfn1  q       sfn2  vss  sg13_lv_nmos w=0.42u l=0.13u ng=1  ; weak keeper fed from q, no slave inverter load
 XMNFS3 sfn1  set     sfn2  vss  sg13_lv_nmos w=0.42u l=0.13u ng=1  ; set pulls slave low
 XMNFS4 sfn2  resetb  vss   vss  sg13_lv_nmos w=0.42u l=0.13u ng=1  ; reset opens the pull-down
 XMPFS1 slave  clk    sfp1  vdd  sg13_lv_pmos w=0.42u l=0.13u ng=1  ; weak keeper, clock device at the node
-XMPFS2 sfp1  slaveb  sfp2  vdd  sg13_lv_pmos w=0.42u l=0.13u ng=1  ; weak keeper
+XMPFS2 sfp1  q       sfp2  vdd  sg13_lv_pmos w=0.42u l=0.13u ng=1  ; weak keeper fed from q
 XMPFS3 sfp2  set     vdd   vdd  sg13_lv_pmos w=0.42u l=0.13u ng=1  ; set opens the pull-up
 XMPFS4 sfp1  resetb  vdd   vdd  sg13_lv_pmos w=0.42u l=0.13u ng=1  ; reset pulls slave high
 
 * ---------------------------------------------------------------------------
 * Output buffer
 * ---------------------------------------------------------------------------
-XMNQ  q      slave  vss    vss  sg13_lv_nmos w=1.2u  l=0.13u ng=2  ; next d, driver input and wire, about 20 fF
-XMPQ  q      slave  vdd    vdd  sg13_lv_pmos w=1.8u  l=0.13u ng=2  ; 1.5x n for equal edges
+XMNQ  q      slave  vss    vss  sg13_lv_nmos w=1.2u  l=0.13u ng=1  ; driver input, next d and wire, about 8 fF
+XMPQ  q      slave  vdd    vdd  sg13_lv_pmos w=2.4u  l=0.13u ng=2  ; 2x n
 
 .ends gabrix_flop
