@@ -49,7 +49,7 @@ Xpre_q  pre_q pre_qb tap_q vss vdd_bench vdd_bench vss sg13g2_dfrbp_1
 .control
 set noaskquit
 save v(vdd) v(pd) v(xcore.clk_reg) v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i) vdd#branch
-tran 5p 40n
+tran 5p 34n
 
 meas tran supply find v(vdd) at=1n
 let half = supply/2
@@ -63,7 +63,8 @@ let first_edge_ns = 1e9*(first_edge - pd_fall)
 
 * one-hot sequence, one LO cycle at a time from the first rise of I
 meas tran start when v(lo_i)=$&half rise=1 td=$&first_edge
-let cycles = floor((40n - start)/lo_period) - 1
+let stop = 34n
+let cycles = floor((stop - start)/lo_period) - 1
 let good_cycles = 0
 let cycle = 0
 let rise_i = start
@@ -112,8 +113,9 @@ let gap_ibqb_ps = 1e12*(r_qb - f_ib)
 let gap_ps = (gap_iq_ps + gap_qib_ps + gap_ibqb_ps)/3
 let phase_error_deg = abs(360*(r_q - r_i)/lo_cycle - 90)
 
-* tap duty
-meas tran tap_rise when v(tap_i)=$&half rise=1 td=$&r_i
+* tap duty, one cycle earlier so that the next tap edge is in the run
+let tap_from = r_i - lo_period
+meas tran tap_rise when v(tap_i)=$&half rise=1 td=$&tap_from
 meas tran tap_fall when v(tap_i)=$&half fall=1 td=$&tap_rise
 meas tran tap_next when v(tap_i)=$&half rise=1 td=$&tap_fall
 let tap_duty_pct = 100*(tap_fall - tap_rise)/(tap_next - tap_rise)

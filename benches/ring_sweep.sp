@@ -21,7 +21,7 @@ Xpd    pd     pd_bar vdd vss sg13g2_inv_1
 * The diodes are the bias block's output diodes, 1/8 of a starving device,
 * so iset is the mirror leg current that the trim sets.
 Xdn    bias_n bias_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-Xdp    bias_p bias_p vdd vdd sg13_lv_pmos w=15.4u l=0.5u ng=2
+Xdp    bias_p bias_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 In     vdd    bias_n PULSE(0 {iset} 0.3n 50p 50p 1 2)
 Ip     bias_p vss    PULSE(0 {iset} 0.3n 50p 50p 1 2)
 Xring  bias_p bias_n pd tap vdd vss gabrix_ring

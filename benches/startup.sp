@@ -5,12 +5,12 @@ Gabrix start-up from power-down release
 .include $ROOT/spice/gabrix.spice
 .include $ROOT/benches/fixture.spice
 
-* typical trim code 26
+* typical trim code 27
 Vdd    vdd    0  {vdd}
 Vbench vbench 0  {vdd}
 Xref   iref 0  gabrix_reference
 Xpd    pd vbench 0  gabrix_pd_control release_ns=2
-Xtrim  trim0 trim1 trim2 trim3 trim4 vbench 0  gabrix_trim_word bit0=0 bit1=1 bit2=0 bit3=1 bit4=1
+Xtrim  trim0 trim1 trim2 trim3 trim4 vbench 0  gabrix_trim_word bit0=1 bit1=1 bit2=0 bit3=1 bit4=1
 Xdut   iref pd trim0 trim1 trim2 trim3 trim4 lo_i lo_q lo_ib lo_qb tap_i tap_q vdd 0  gabrix
 Xloads lo_i lo_q lo_ib lo_qb tap_i tap_q pd vbench 0  gabrix_loads
 

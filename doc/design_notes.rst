@@ -53,6 +53,23 @@ Fully-on ring too slow, attempt 2
    spans about 2:1, so the ring cannot be trimmed to 3.6 GHz at the slow
    corners. This stays open (trim_error at ss_hot and ss_cold).
 
+Trim reach at the slow corners, attempt 3
+   Three changes were simulated against the slow corners. An inverter PMOS
+   of 3 um (P/N of 1.5) raised the fully-on ring to 4.08 GHz at ss_hot and
+   3.29 GHz at 70 uA, and starving devices of 12 times the inverter width gave
+   4.14 GHz and 3.49 GHz (ring_sweep at ss_hot and ff_cold, scratch copies).
+   Both left the needed current ratio between ss_hot and ff_cold at 4.7:1,
+   since they gain at the slow corners by the same factor as at the fast ones.
+   Long-length output diodes, which correct the replica error of the next
+   note, gave 1.93 to 2.71 GHz at ss_hot (24.6% short of 3.6 GHz) and cut the
+   excess at ff_hot code 0 from 12.6% to 6.2% (trim at tt, ff_hot, ss_hot),
+   but put tt at code 30 and were not kept. By the a and b fits, steps under
+   2% at ff_hot code 0 need N of at least 29, which caps the top current near
+   46 uA, 2.92 GHz at ss_hot. Reaching ss_hot would need N of 8 or less and
+   steps of about 7%. Only a starving current that tracks the process corner
+   by about 4.5:1 can close the gap, and none was built. The best figures are
+   in the pending list.
+
 Trim range set for the fast corners
    The base leg was lowered from 38 to N = 32 LSB of 0.667 uA, a span of 21.3
    to 42 uA, so that the fast corners and tt lie inside the range with steps
@@ -79,10 +96,49 @@ Kick cancellation on the gate line over-cancelled
 Mirror output moved with corner
    The leg current varied from -13% to +27% across corners, because the
    reference cascode, biased from the iref pin one resistor drop above the
-   mirror gate, went toward triode at ff_hot. A longer cascode and a smaller
-   resistor narrowed this to -12% to +17%. It is still open.
+   mirror gate, went toward triode at ff_hot. The rhigh resistor that sets the
+   drop spread 2.2:1 over the corners (9.6 to 21.1 kOhm), which put the pin at
+   0.34 V at ff_hot. An rppd resistor of about 24 kOhm and mirror units of
+   0.3/0.6 um bring the leg error to -1.1% to +2.5% over the five corners, with
+   the pin between 0.46 and 0.71 V (bias_release at every corner).
 
-1.4 Register core
+Kick capacitors too small after the resistor change
+   The larger drop doubled the time constant of the iref pin, about 28 ns with
+   the bench's 1 pF, and the first capacitor scale gave 11 to 24 ns of
+   settling. The base-leg and binary-leg capacitors were sized apart from the
+   pin error 1 to 2 ns after release, which gives 6 to 7 ns at every corner
+   (bias_release).
+
+Narrower cascodes raised the mirror's Vds margin risk
+   Minimum-length cascodes, tried to cut the kick charge, raised their Vgs
+   and left the mirror device 43 mV into triode at tt. They were reverted.
+
+Replica diode error over corners, open
+   The NMOS replica that makes bias_n runs -13% to -17% at ss_cold and +24%
+   to +29% at ff_hot against the PMOS diode, because its mirror device sees
+   up to 0.3 V more Vds than the diode. This slows the slow corners and speeds
+   the fast ones, and it is why ff_hot at code 0 is 12.6% fast (trim, ff_hot).
+   Long output devices correct it, but move tt to the top codes (attempt 3).
+
+1.4 Restorer
+------------
+
+Restorer start-up at ss_hot, open
+   With the new bias the restorer needs 22.05 ns at ss_hot to give
+   rail-to-rail clocks (restorer, ss_hot), against 20 ns, because the clkb
+   high level creeps from 0.94 V to 90% of the supply over about 23 ns. The
+   stage's trip point is offset from that of the next inverter, so the duty
+   is skewed and the short clkb pulse does not reach the rail. The first-cut
+   bias gave 15 ns.
+
+Replica stack in the squaring inverter stopped the restorer
+   A copy of the stage's pd header and footer, held on, was put in series
+   with the squaring inverter to match the two trip points. At ss_hot clk then
+   stayed below 12 mV after release (restorer, ss_hot), so the squaring
+   inverter no longer switched on the stage's output swing. The change was
+   reverted, and the start-up at ss_hot stays open.
+
+1.5 Register core
 -----------------
 
 Clock buffer did not swing at ss_hot

@@ -16,7 +16,7 @@ RING_RELEASE_NS = 0.1
 RUN_IN_NS       = 1.0
 SETTLED_NS      = 10.0
 RISES           = 8
-WINDOW_NS       = 4.5
+WINDOW_NS       = 6.5
 
 
 def trim_bits(code):

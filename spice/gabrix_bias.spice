@@ -42,14 +42,15 @@ XE4   trim4 pd en4 en4_bar vdd vss gabrix_bias_enable
 * so the mirror devices keep their Vds without a second branch. The drop is
 * rppd, because rhigh moves 2.2:1 over the corners and left the reference
 * cascode in triode at ff_hot.
-XRC   iref     gate   vss  rppd w=0.5u l=46u                      ; about 24k, IR near 0.24 V, pin 0.45 to 0.70 V
+XRC   iref     gate   vss  rppd  w=0.5u l=46u                    ; about 24k, IR near 0.24 V, pin 0.45 to 0.70 V
 XM0   source0  gate   vss  vss  sg13_lv_nmos w=4.5u  l=0.6u ng=15 ; 15 units, 0.67 uA each, long against DIBL at ff_hot
 XC0   gate     iref   source0 vss sg13_lv_nmos w=10.5u l=0.2u ng=15 ; cascode, as the leg cascodes
 
 * The leg cascodes return channel charge to iref when their sources rise at
 * release, and the 1 pF on that pin bleeds it back through the resistor and
-* the diode in about 28 ns as a reference-current error. Each large leg gets a capacitor
-* driven by its own falling enable, so the charge taken away tracks the code.
+* the diode in about 28 ns as a reference-current error. Each large leg gets
+* a capacitor driven by its own falling enable, so the charge taken away
+* tracks the code.
 XKB   iref     pd_buf  cap_cmim w=2.61u l=2.61u                   ; base leg kick, pin error under 0.5 mV at tt and ss_cold
 XK4   iref     en4_bar cap_cmim w=1.99u l=1.99u                   ; 16 LSB kick, also covers the three small legs
 XK3   iref     en3_bar cap_cmim w=1.40u l=1.40u                   ; 8 LSB kick, also covers the three small legs
@@ -58,7 +59,7 @@ XK3   iref     en3_bar cap_cmim w=1.40u l=1.40u                   ; 8 LSB kick, 
 * Mirror legs, unit 0.3u/0.6u at 0.67 uA
 * ---------------------------------------------------------------------------
 
-XMB   sb    gate  vss  vss  sg13_lv_nmos w=9.6u l=0.6u  ng=32 ; base leg, N = 32
+XMB   sb    gate  vss  vss  sg13_lv_nmos w=9.6u  l=0.6u  ng=32 ; base leg, N = 32
 XCB   db    iref  sb   vss  sg13_lv_nmos w=22.4u l=0.2u  ng=32 ; cascode
 XSB   bias_p pd_bar db vss  sg13_lv_nmos w=2.4u  l=0.13u ng=2  ; drain switch, 2x the binary 16
 
@@ -78,7 +79,7 @@ XML3  s3    gate  vss  vss  sg13_lv_nmos w=2.4u  l=0.6u  ng=8  ; 8 LSB
 XCL3  d3    iref  s3   vss  sg13_lv_nmos w=5.6u  l=0.2u  ng=8  ; cascode
 XSL3  bias_p en3  d3   vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1  ; drain switch
 
-XML4  s4    gate  vss  vss  sg13_lv_nmos w=4.8u l=0.6u  ng=16 ; 16 LSB
+XML4  s4    gate  vss  vss  sg13_lv_nmos w=4.8u  l=0.6u  ng=16 ; 16 LSB
 XCL4  d4    iref  s4   vss  sg13_lv_nmos w=11.2u l=0.2u  ng=16 ; cascode
 XSL4  bias_p en4  d4   vss  sg13_lv_nmos w=1.2u  l=0.13u ng=1  ; drain switch
 
@@ -86,8 +87,8 @@ XSL4  bias_p en4  d4   vss  sg13_lv_nmos w=1.2u  l=0.13u ng=1  ; drain switch
 * Output diodes
 * ---------------------------------------------------------------------------
 
-XDP   bias_p bias_p vdd vdd sg13_lv_pmos w=15.4u l=0.5u ng=2 ; 1/8 of a starving pmos in W/L, long so the replica sees no CLM
-XRP   bias_n bias_p vdd vdd sg13_lv_pmos w=15.4u l=0.5u ng=2 ; replica of the diode, its Vds differs by up to 0.3 V
+XDP   bias_p bias_p vdd vdd sg13_lv_pmos w=4u  l=0.13u ng=2 ; 1/8 of a starving pmos
+XRP   bias_n bias_p vdd vdd sg13_lv_pmos w=4u  l=0.13u ng=2 ; replica of the diode, short to keep the ring ratio
 XDN   bias_n bias_n vss vss sg13_lv_nmos w=2u  l=0.13u ng=1 ; 1/8 of a starving nmos
 
 XUP   bias_p pd_bar vdd vdd sg13_lv_pmos w=1u  l=0.13u ng=1 ; pd pull-up, starving pmos off

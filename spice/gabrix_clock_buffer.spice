@@ -11,8 +11,8 @@
 * at small size because a pass gate cannot drive a wide gate quickly.
 XMNA  inverted  clk_gated vss    vss sg13_lv_nmos w=1.0u  l=0.13u ng=1 ; inverting split
 XMPA  inverted  clk_gated vdd    vdd sg13_lv_pmos w=2.0u  l=0.13u ng=1 ; 2x n, matches the pass gate edges
-XMNB  clk_gated vdd       passed vss sg13_lv_nmos w=1.0u  l=0.13u ng=1 ; always-on pass gate
-XMPB  clk_gated vss       passed vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 ; always-on pass gate
+XMNB  clk_gated vdd       passed vss sg13_lv_nmos w=2.0u  l=0.13u ng=2 ; always-on pass gate, drives the 6 um branch inverter
+XMPB  clk_gated vss       passed vdd sg13_lv_pmos w=3.0u  l=0.13u ng=2 ; always-on pass gate, 1.5x n
 
 * ---------------------------------------------------------------------------
 * Tapered branches

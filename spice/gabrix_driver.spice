@@ -17,6 +17,6 @@ XMP3  third  second vdd vdd sg13_lv_pmos w=4.8u  l=0.13u ng=4  ; 2x n, quick out
 * Output stage
 * ---------------------------------------------------------------------------
 XMN4  out    third  vss vss sg13_lv_nmos w=6.0u  l=0.13u ng=4  ; 120 fF mixer gate and wire, fast fall
-XMP4  out    third  vdd vdd sg13_lv_pmos w=8.0u  l=0.13u ng=4  ; 1.33x n, slower rise sets the gap
+XMP4  out    third  vdd vdd sg13_lv_pmos w=5.0u  l=0.13u ng=4  ; 0.83x n, slow rise sets the 10 ps gap
 
 .ends gabrix_driver

@@ -3,50 +3,38 @@
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
-* Divide-by-two first stage
+* True single-phase divide-by-two first stage
 * ---------------------------------------------------------------------------
-* The toggle data is a buffered copy of the slave, so the loop runs on the ungated
-* clocks with no gate outside the cell. A gated clock pair skews by a gate
-* delay and lets the loop race. The master is fed from a driven node,
-* because the slave alone is held only by its keeper and charge sharing
-* with the master left both near mid-rail.
-* Hold forces masterb low, which parks q high and stops the next stages.
-.subckt gabrix_release_toggle clk clkb pd hold q vdd vss
-XMNR   pdb     pd      vss     vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; static control, minimum
-XMPR   pdb     pd      vdd     vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ; static control, minimum
+* The loop sees one gate per clock half, so it keeps up with the full-rate
+* clock at ss_hot. Its nodes are dynamic only for a half period while
+* running, and pd holds every one of them at a rail in power-down.
+* Hold stops the stage with bit low, which stops the ripple stages.
+.subckt gabrix_release_divider clk pd hold bit bitb vdd vss
 
-* master, transparent while clk is low
-XMNTM  toggle  clkb    master  vss sg13_lv_nmos w=0.8u  l=0.13u ng=1 ; loop pass gate into the nor
-XMPTM  toggle  clk     master  vdd sg13_lv_pmos w=1.6u  l=0.13u ng=1 ; 2x n
+* input stage, sense = nor(toggle, hold) while clk is low
+XMP1   n1      hold    vdd     vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 ; static input, top of the three-high stack
+XMP2   n2      toggle  n1      vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 ; three-high stack, sense must rise within clk low
+XMP3   sense   clk     n2      vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 ; clock device at the node
+XMN1   sense   toggle  vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1 ; discharges sense while clk is high
+XMN2   sense   hold    vss     vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; static input, minimum
 
-* masterb = nor(master, hold)
-XMNIM  masterb master  vss     vss sg13_lv_nmos w=0.6u  l=0.13u ng=1 ; drives one pass gate
-XMNHM  masterb hold    vss     vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; static input, minimum
-XMPHM  pm      hold    vdd     vdd sg13_lv_pmos w=2.4u  l=0.13u ng=2 ; stacked pull-up, 4x n
-XMPIM  masterb master  pm      vdd sg13_lv_pmos w=2.4u  l=0.13u ng=2 ; stacked pull-up, 4x n, at the output
-XMNFM1 master  clk     mfn     vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; weak keeper
-XMNFM2 mfn     masterb vss     vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; weak keeper
-XMPFM1 master  clkb    mfp     vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ; weak keeper
-XMPFM2 mfp     masterb vdd     vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ; weak keeper
+* precharge stage, charge = not sense while clk is high
+XMP4   charge  clk     vdd     vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ; precharge, one gate load
+XMN3   charge  sense   n3      vss sg13_lv_nmos w=1.0u  l=0.13u ng=1 ; evaluate stack, 2x the single nmos
+XMN4   n3      clk     vss     vss sg13_lv_nmos w=1.0u  l=0.13u ng=1 ; evaluate stack
 
-* slave, transparent while clk is high, slave = nand(loop, pdb) when held
-XMNTS  masterb clk     slave   vss sg13_lv_nmos w=0.6u  l=0.13u ng=1 ; loop pass gate
-XMPTS  masterb clkb    slave   vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1 ; 2x n
-XMNFS1 slave   clkb    sfn1    vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; weak keeper
-XMNFS2 sfn1    loop    sfn2    vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; weak keeper
-XMNFS3 sfn2    pdb     vss     vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; pd opens the pull-down
-XMPFS1 slave   clk     sfp     vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ; weak keeper
-XMPFS2 sfp     loop    vdd     vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ; weak keeper
-XMPFS3 sfp     pdb     vdd     vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ; pd pulls slave high
+* output stage, toggle = not charge while clk is high
+XMP5   toggle  charge  vdd     vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 ; drives the loop and the buffer
+XMN5   toggle  clk     n4      vss sg13_lv_nmos w=1.0u  l=0.13u ng=1 ; two-high stack
+XMN6   n4      charge  vss     vss sg13_lv_nmos w=1.0u  l=0.13u ng=1 ; two-high stack
+XMN7   toggle  pd      vss     vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; pd clears toggle, the only floating node at rest
 
-* The loop has its own light inverter, off the heavy ripple clock load on q.
-XMNL   loop    slave   vss     vss sg13_lv_nmos w=0.6u  l=0.13u ng=1 ; keeper and one inverter
-XMPL   loop    slave   vdd     vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1 ; 2x n
-XMNQ   q       slave   vss     vss sg13_lv_nmos w=0.6u  l=0.13u ng=1 ; next stage clocks, 1.8 GHz only
-XMPQ   q       slave   vdd     vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1 ; 2x n
-XMNT   toggle  loop    vss     vss sg13_lv_nmos w=0.8u  l=0.13u ng=1 ; drives the master through its pass gate
-XMPT   toggle  loop    vdd     vdd sg13_lv_pmos w=1.6u  l=0.13u ng=1 ; 2x n
-.ends gabrix_release_toggle
+* ripple stage clocks
+XMNB   bitb    toggle  vss     vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; light load on the loop node
+XMPB   bitb    toggle  vdd     vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ; 2x n
+XMNC   bit     bitb    vss     vss sg13_lv_nmos w=0.6u  l=0.13u ng=1 ; one flop clock pin, 1.8 GHz
+XMPC   bit     bitb    vdd     vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1 ; 2x n
+.ends gabrix_release_divider
 
 * ---------------------------------------------------------------------------
 * Release counter and enable
@@ -56,15 +44,13 @@ XMPT   toggle  loop    vdd     vdd sg13_lv_pmos w=1.6u  l=0.13u ng=1 ; 2x n
 * ---------------------------------------------------------------------------
 * First stage
 * ---------------------------------------------------------------------------
-Xbit0  clk clkb pd done bit0 vdd vss gabrix_release_toggle
+Xbit0 clk pd done bit0 bitb0 vdd vss gabrix_release_divider
 
 * ---------------------------------------------------------------------------
 * Ripple stages
 * ---------------------------------------------------------------------------
 * Stage k toggles when stage k-1 falls, clocked by the q of stage k-1 and
 * an inverted copy. These stages run at 1.8 GHz and below.
-XMNB0 bitb0 bit0 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1  ; next stage clock
-XMPB0 bitb0 bit0 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1  ; 2x n
 Xbit1 bitb1 bitb0 bit0 vss pd bit1 vdd vss gabrix_flop
 XMNB1 bitb1 bit1 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1  ; toggle feedback and next clock
 XMPB1 bitb1 bit1 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1  ; 2x n
@@ -99,20 +85,20 @@ Xsync done clk clkb vss pd synced vdd vss gabrix_flop
 * ---------------------------------------------------------------------------
 * Enable latch, transparent while clk is low
 * ---------------------------------------------------------------------------
-XMNTL synced clkb latched vss sg13_lv_nmos w=0.42u l=0.13u ng=1  ; pass gate, off the fast path
-XMPTL synced clk  latched vdd sg13_lv_pmos w=0.84u l=0.13u ng=1  ; 2x n
-XMNIL latchedb latched vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; forward inverter
-XMPIL latchedb latched vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ; 2x n
+* The latch node is the enable output itself, so enable settles one pass
+* gate after clk falls. Two inverters after the node missed the next rising
+* edge at ss_hot.
+XMNTL  synced  clkb     enable vss sg13_lv_nmos w=1.0u  l=0.13u ng=1 ; charges enable and the gate nand early in clk low
+XMPTL  synced  clk      enable vdd sg13_lv_pmos w=2.0u  l=0.13u ng=2 ; 2x n
+XMNIL  enableb enable   vss    vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; keeper only, light load on enable
+XMPIL  enableb enable   vdd    vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ; 2x n
 
-* clocked feedback, latched = nor(latchedb, pd)
-XMNFL1 latched clk      nfl  vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; weak keeper, clock device at the node
-XMNFL2 nfl     latchedb vss  vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; weak keeper
-XMNFL3 latched pd       vss  vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; pd clears the latch at any clock level
-XMPFL1 latched clkb     pfl1 vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ; weak keeper, clock device at the node
-XMPFL2 pfl1    latchedb pfl2 vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ; weak keeper
-XMPFL3 pfl2    pd       vdd  vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ; pd opens the pull-up
-
-XMNE  enable latchedb vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1  ; drives the core clock gate
-XMPE  enable latchedb vdd vdd sg13_lv_pmos w=1.68u l=0.13u ng=1  ; 2x n
+* clocked feedback, enable = nor(enableb, pd)
+XMNFL1 enable  clk      nfl    vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; weak keeper, clock device at the node
+XMNFL2 nfl     enableb  vss    vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; weak keeper
+XMNFL3 enable  pd       vss    vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; pd clears the latch at any clock level
+XMPFL1 enable  clkb     pfl1   vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ; weak keeper, clock device at the node
+XMPFL2 pfl1    enableb  pfl2   vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ; weak keeper
+XMPFL3 pfl2    pd       vdd    vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ; pd opens the pull-up
 
 .ends gabrix_release

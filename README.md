@@ -92,7 +92,7 @@ The benches are listed below.
 | startup | whole generator, pd released at 2 ns | startup_ns, wrong_sequences |
 | restorer | bias, ring and restorer from release | startup_ns |
 | restorer_loop | restorer self-bias loop by .ac | phase_margin_deg |
-| power | whole generator enabled at code 26 | power_mw |
+| power | whole generator enabled at code 27 | power_mw |
 | pd_current | whole generator in power-down | idd_ua |
 | phase_noise | starving-current noise by .noise and df/dI of the ring, an estimate | pn_1mhz_dbc, pn_bias_dbc, pn_ring_dbc |
 | ring_sweep | ring alone against its starving current | fon_ghz, a_ps_ua, b_ps |
