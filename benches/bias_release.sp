@@ -1,3 +1,4 @@
+Gabrix bias current settling after power-down release
 * ---------------------------------------------------------------------------
 * bias_release.sp : bias current settling after pd release
 * ---------------------------------------------------------------------------

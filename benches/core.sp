@@ -48,12 +48,14 @@ Xpre_q  pre_q pre_qb tap_q vss vdd_bench vdd_bench vss sg13g2_dfrbp_1
 * ---------------------------------------------------------------------------
 .control
 set noaskquit
-save v(vdd) v(pd) v(xcore.clk_reg) v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i) vdd#branch
+save v(vdd) v(pd) v(clk) v(xcore.clk_reg) v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i) vdd#branch
 tran 5p 34n
 
 meas tran supply find v(vdd) at=1n
 let half = supply/2
-let clock = 277.78p
+meas tran clock_fifth when v(clk)=$&half rise=5
+meas tran clock_sixth when v(clk)=$&half rise=6
+let clock = clock_sixth - clock_fifth
 let lo_period = 4*clock
 
 * release to the first register edge

@@ -9,7 +9,7 @@ from gabrix.ngspice import SimulationError, Simulator
 
 LO_TARGET_HZ = 900e6
 RELEASE_NS   = 2.0
-SETTLE_NS    = 40.0
+SETTLE_NS    = 45.0
 CYCLES       = 25
 
 
@@ -40,8 +40,9 @@ def main():
     print(f"trim_code = {code}")
     print(f"search_runs = {len(measured)}")
 
-    # whole circuit at the chosen code
-    lo_period_ns = 1e9 / LO_TARGET_HZ
+    # whole circuit at the chosen code, long enough for the cycles at the
+    # frequency the search found
+    lo_period_ns = 1e9 * front.LO_PER_RING / measured[code]
     stop_ns = RELEASE_NS + SETTLE_NS + (CYCLES + 2) * lo_period_ns
     simulator.run("lo_whole", whole_circuit(code, stop_ns))
     waves = waveform.read(simulator.workdir / "lo.dat")

@@ -22,7 +22,7 @@ let half = v(vdd)[0]/2
 meas tran window_start when v(lo_i)=$&half rise=1 td=38n
 meas tran window_stop  when v(lo_i)=$&half rise=9 td=38n
 meas tran idd_mean avg i(Vdd) from=window_start to=window_stop
-let power_mw = -idd_mean*{vdd}*1e3
+let power_mw = -idd_mean*2*half*1e3
 print power_mw
 .endc
 .end

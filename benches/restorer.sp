@@ -1,3 +1,4 @@
+Gabrix ring and restorer start-up
 * ---------------------------------------------------------------------------
 * restorer.sp : ring and restorer start-up from pd release
 * ---------------------------------------------------------------------------

@@ -1,3 +1,4 @@
+Gabrix restorer self-bias loop gain
 * ---------------------------------------------------------------------------
 * restorer_loop.sp : restorer self-bias loop gain
 * ---------------------------------------------------------------------------

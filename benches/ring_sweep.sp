@@ -1,3 +1,4 @@
+Gabrix ring frequency against starving current
 * ---------------------------------------------------------------------------
 * ring_sweep.sp : ring frequency against starving current
 * ---------------------------------------------------------------------------

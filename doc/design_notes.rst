@@ -171,3 +171,70 @@ Tap on Q drew 51 uA in power-down
    metastable point. pd now also resets the Q latch, which brings the core
    to 12 nA at tt.
 
+Release counter too slow at ss_hot
+   The toggle path of the first stage (clk to q, a loop inverter, a toggle
+   inverter, then the master) took about 230 ps at ss_hot, and the toggle
+   reached the master 86 ps after clk fell, too late for the next edge, so
+   bit0 never made 31 falls. The first stage is now a true single-phase
+   clock divider in which each loop node sees one gate per clock half. It
+   counts exactly 64 edges at tt (3.6 and 4.0 GHz), ss_hot (2.8 and 3.6 GHz),
+   ss_cold (3.6 GHz) and ff_cold (4.0 GHz) in a release-only bench.
+
+Enable rose while clk was high at ss_hot
+   Two inverters after the enable latch node delayed enable to 63 ps after a
+   rising clk edge, with clk at 1.06 V. The latch node is now the enable
+   output itself, and it settles 86 ps before the next rising edge.
+
+Tap duty of 56.9%
+   Set moved the latch output through one NOR gate and reset through two
+   (lo, tt). Two inverters in the set path bring the duty to 52.0% at tt and
+   51.3% at ff_cold (core bench).
+
+Phases overlapped with the four-stage driver
+   The tapered driver with an 8 um output PMOS gave a gap of -3.85 ps and a
+   duty of 25.35% at tt. A 5 um output PMOS gives a gap of 13.7 ps at tt and
+   9.4 ps at ff_cold (core bench).
+
+Register clock too weak at ss_hot with a 3.6 GHz clock, open
+   With a 3.6 GHz bench clock at ss_hot the middle stages of the clock buffer
+   rise in about 100 ps, at a fanout of 3.2 into 20 um against the
+   cross-coupled pairs, so clk_reg gives narrow pulses that reach only 0.5 to
+   0.85 V and the register stops (core bench, ss_hot, good_cycles 0). A larger
+   clock gate sharpened clk_gated but did not fix it. The ring cannot reach
+   3.6 GHz at ss_hot yet, so the whole generator runs there at its top code.
+Register clocks skewed after the pass gate was widened
+   The always-on pass gate of the clock buffer was doubled without its
+   partner inverter, so clkb_reg lagged clk_reg by 16.1 ps at tt and 27.9 ps
+   at ss_hot (flop bench). Doubling the split inverter to 2/4 um brought the
+   skew to 4.3 ps at tt and 10.2 ps at ss_hot. The larger skew had gone
+   unnoticed because the flop bench prints the budget but does not bound it.
+
+Flop too slow for 3.6 GHz at ss_hot, open
+   Sharper clock buffers (no middle cross-couple, larger split and middle
+   stages, a four-stage taper) cut the clk_reg edges from 76 ps to 44 ps at
+   ss_hot, but the register still skipped clocks at 3.6 GHz, because the flop
+   itself needs 247 ps of clk-to-q, setup and skew (flop, ss_hot). At the 2.7
+   and 2.4 GHz that the ring reaches at ss_hot and ss_cold the core runs from
+   a bench clock (core bench), with a duty of 22.78% at ss_hot, just under
+   23.0%.
+
+Generator stopped at the slow corners, open
+   In the whole generator at ss_hot (trim code 31) the ring tap swings only
+   0.07 to 0.80 V at 2.78 GHz, and the restorer's clk rises once and then
+   stays low, so the release counter never counts and the register never
+   moves (lo and startup at ss_hot and ss_cold). The restorer or the ring
+   swing that feeds it must be mended before the slow corners can work.
+
+1.6 Benches
+-----------
+
+Power figure not printed
+   The power deck used the deck parameter vdd inside its control block,
+   where ngspice does not see it, so power_mw was never printed (power, tt).
+   The supply is now read from the vdd node.
+
+Power-down current higher when cold
+   The whole generator draws 3.81 uA in power-down at ff_cold and 0.88 uA at
+   ff_hot (pd_current), within the 15 uA limit. A current that falls with
+   temperature points to a node that is not at a rail in one block rather
+   than to leakage. It has not been traced yet.

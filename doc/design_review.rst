@@ -35,7 +35,9 @@ pending list in ``signoff/pending``.
        ring node carries one minimum tap inverter. The base leg and LSB were
        set from a and b of the ring alone at tt, ss_hot and ff_cold.
      - ``ring_sweep`` bench (a, b, fully-on frequency), ``trim`` bench
-       (trim_step), ``lo`` bench (trim_error) at every corner.
+       (trim_step), ``lo`` bench (trim_error) at every corner. Open: the ring
+       reaches only 4.0 GHz fully on at ss_hot, and trim_error is missed at
+       the slow and fast corners.
    * - DR2
      - A kit flop or a TG flop with set and reset in its forward path misses
        the 278 ps period at ss_hot.
@@ -43,27 +45,31 @@ pending list in ``signoff/pending``.
      - One TG and one inverter in each latch's forward path, set and reset in
        the clocked feedback gates, buffered Q. Budget 200 ps at ss_hot.
      - ``flop`` bench with the real clock buffer, run before the register was
-       built, and the function_corners row.
+       built, and the function_corners row. Open: 247 ps at ss_hot.
    * - DR3
      - A reset released on a falling clock edge can meet the next rising edge,
        so one flop leaves reset a cycle early and 1100 or 0000 circulates.
      - serious
      - The register clock is gated. Reset falls with pd while no clock reaches
        the register, and the gate opens only while clk is low.
-     - ``startup`` bench (wrong_sequences) at every corner. The start-up run
-       over 20 mismatch samples is not built yet.
+     - ``startup`` bench (wrong_sequences) at every corner, none wrong at tt,
+       ff_cold and ff_hot. The start-up run over 20 mismatch samples is not
+       built yet.
    * - DR4
      - Releasing after four edges lets restorer runts reach the register.
      - serious
      - The release counter counts 64 edges, longer than the restorer's start-up.
      - ``restorer`` bench (startup_ns) and ``startup`` bench at every corner.
+       The counter counts 64 edges at every corner in a release-only run.
+       Open: the restorer takes 22 ns at ss_hot.
    * - DR5
      - The bias legs kick the shared iref gate line at release, and the current
        settles only after about 82 ns.
      - serious
      - Small mirror gate area, a moderate-inversion iref diode, and a MIM
        capacitor driven by the opposite pd edge to cancel the kick.
-     - ``bias_release`` bench (settling time) and ``startup`` bench.
+     - ``bias_release`` bench (settling time, 6 to 7 ns at every corner) and
+       ``startup`` bench.
    * - DR6
      - 0.5 degree systematic and 0.9 degree one-sigma error pass all 20 mismatch
        samples with only 76% probability.
@@ -71,11 +77,13 @@ pending list in ``signoff/pending``.
      - Budgets of 0.4 degree systematic and 0.6 degree one sigma at tt, with
        matched flop, clock-branch and driver devices.
      - ``phase`` bench over 20 mismatch samples at tt (phase_error_mismatch).
+       Open: worst sample 3.03 degrees, the paths are not yet sized for it.
    * - DR7
      - The prescaler flop cannot clock on a 25% pulse at slow corners.
      - serious at the top codes
      - A NOR set-reset latch gives a 50% tap of I, with an equal dummy on Q.
-     - ``lo`` bench prints tap_duty_pct and tap_freq_error_pct. The flow bench
+     - ``lo`` bench with the rows tap_duty_low, tap_duty_high and
+       tap_frequency (51 to 52% where the generator runs). The flow bench
        with its pulse-width checks is not built yet.
    * - DR8
      - The phase-noise estimate left out the bias noise, about 10 dB over the
@@ -104,8 +112,11 @@ pending list in ``signoff/pending``.
        corner. There the intrinsic delay rises and code 0 may already be fast.
      - serious
      - The ring sweep and the trim bench were run at fast silicon and 1.08 V,
-       cold and hot. See section 3.
-     - ``trim`` bench at ff_cold and ff_hot with vdd = 1.08 V.
+       cold and hot. The case does not hold for this design, because the low
+       supply slows the ring: the nearest code lies within 0.26% of 3.6 GHz
+       at both.
+     - Row trim_reach_fast_low_supply, ``trim`` bench at ff_cold and ff_hot
+       with vdd = 1.08 V.
    * - R3
      - The result counter runs only on the LO under test. After a good
        measurement a stopped LO leaves the old count and pass readable.

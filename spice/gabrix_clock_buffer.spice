@@ -7,10 +7,11 @@
 * Split stage
 * ---------------------------------------------------------------------------
 * The true branch starts with an always-on pass gate in place of the
-* inverter of the other branch, so both see three stages. The split is made
-* at small size because a pass gate cannot drive a wide gate quickly.
-XMNA  inverted  clk_gated vss    vss sg13_lv_nmos w=1.0u  l=0.13u ng=1 ; inverting split
-XMPA  inverted  clk_gated vdd    vdd sg13_lv_pmos w=2.0u  l=0.13u ng=1 ; 2x n, matches the pass gate edges
+* inverter of the other branch, so both see three stages. The split
+* inverter must keep pace with the pass gate. At 1 um it left clkb_reg
+* 28 ps behind clk_reg at ss_hot.
+XMNA  inverted  clk_gated vss    vss sg13_lv_nmos w=2.0u  l=0.13u ng=1 ; inverting split, as fast as the 2 um pass gate
+XMPA  inverted  clk_gated vdd    vdd sg13_lv_pmos w=4.0u  l=0.13u ng=1 ; 2x n, matches the pass gate edges
 XMNB  clk_gated vdd       passed vss sg13_lv_nmos w=2.0u  l=0.13u ng=2 ; always-on pass gate, drives the 6 um branch inverter
 XMPB  clk_gated vss       passed vdd sg13_lv_pmos w=3.0u  l=0.13u ng=2 ; always-on pass gate, 1.5x n
 

@@ -21,7 +21,42 @@ The ring is free-running and a 5-bit binary current trim sets its frequency.
 
 ## 1. Results
 
-RESULTS_TABLE
+This release works on transistors at tt, ff_cold and ff_hot, and stops at
+the two slow corners. The table below gives each row of the specification
+with its figure. Every figure is from the schematic with estimated wire
+loads, made by `signoff sim signoff/gabrix.toml BENCH` with the bench and
+corner named, and the CI run of `signoff run` repeats these runs. Rows that
+are not met stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Figure (bench, corner) | Status |
+|---|---|---|---|
+| function_typical | 16 good cycles or more | 25 (lo, tt) | met |
+| function_corners | 16 good cycles or more | 25 (lo, tt, ff_cold, ff_hot), none at ss_hot and ss_cold | open |
+| trim_step | 2% or less | 1.88% worst (trim, ss_cold), 1.33% (trim, tt) | met |
+| trim_error | 1% or less | 0.09% (lo, tt), 5.3% (lo, ff_cold), 13.1% (lo, ff_hot), slow corners out of range | open |
+| duty_low, duty_high | 23.0 to 25.0% | 23.32 to 23.37% (lo, tt), 23.42 to 23.84% (lo, ff_cold, ff_hot) | open at ss |
+| overlap | 8 ps or less | 0 ps (lo, tt, ff_cold, ff_hot) | open at ss |
+| phase_error_typical | 1.0 degree or less | 0.024 degree (lo, tt) | met |
+| phase_error_mismatch | 2.5 degrees or less, worst of 20 | 3.03 degrees, one sigma 0.86 (phase, tt, 20 samples) | open |
+| startup_time | 80 ns or less | 22.0 ns (startup, tt), 17.0 and 16.7 ns (startup, ff_cold, ff_hot) | open at ss |
+| startup_sequence | none wrong | 0 (startup, tt, ff_cold, ff_hot) | open at ss |
+| restorer_startup | 20 ns or less | 3.15 ns (restorer, tt), 22.05 ns (restorer, ss_hot) | open |
+| restorer_stability | 45 degrees or more | 77.7 (restorer_loop, tt), 75.8 worst (ff_cold) | met |
+| power_enabled | 6 mW or less | 3.50 mW (power, tt) | met |
+| power_down_current | 15 uA or less | 0.016 uA (pd_current, tt), 3.81 uA worst (ff_cold) | met |
+| phase_noise, stretch | -95 dBc/Hz or less | -77.3 dBc/Hz estimate from .noise (phase_noise, tt) | not met, gates nothing |
+| model_frequency, test and flow rows | | model, test logic and flow not built yet | open |
+
+Rows of the project's own guard the 50% test tap (tap_duty_low, tap_duty_high,
+tap_frequency: 51.4 to 52.1% where the generator runs, lo bench) and the
+crossing of fast silicon with the low supply (trim_reach_fast_low_supply:
+the nearest code lies within 0.26% of 3.6 GHz, trim at ff_cold and ff_hot
+with vdd = 1.08 V).
+
+The four phases at tt in the last nanoseconds of the startup bench are shown
+below. The plot is made by `make run` and copied here.
+
+![Four LO phases at tt](doc/gabrix_phases.png)
 
 ## 2. Use
 
