@@ -9,7 +9,7 @@ The architecture was reviewed before any circuit was drawn, by reading and hand
 calculation against the kit's models and Liberty files. A second reading of the
 plan and the specification added cases R1 to R3. Each case that held is listed
 below with its severity, the fix taken, and the bench or run that shows it.
-Status says whether that bench exists and passes in this release.
+The last column also says what is still open or not built yet.
 
 2. Findings
 ===========
@@ -77,7 +77,7 @@ pending list in ``signoff/pending``.
      - Budgets of 0.4 degree systematic and 0.6 degree one sigma at tt, with
        matched flop, clock-branch and driver devices.
      - ``phase`` bench over 20 mismatch samples at tt (phase_error_mismatch).
-       Open: worst sample 3.03 degrees, the paths are not yet sized for it.
+       Open: worst sample 3.01 degrees, the paths are not yet sized for it.
    * - DR7
      - The prescaler flop cannot clock on a 25% pulse at slow corners.
      - serious at the top codes

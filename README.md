@@ -37,7 +37,7 @@ are not met stand in `signoff/pending` with their reasons.
 | duty_low, duty_high | 23.0 to 25.0% | 23.32 to 23.37% (lo, tt), 23.42 to 23.84% (lo, ff_cold, ff_hot) | open at ss |
 | overlap | 8 ps or less | 0 ps (lo, tt, ff_cold, ff_hot) | open at ss |
 | phase_error_typical | 1.0 degree or less | 0.024 degree (lo, tt) | met |
-| phase_error_mismatch | 2.5 degrees or less, worst of 20 | 3.03 degrees, one sigma 0.86 (phase, tt, 20 samples) | open |
+| phase_error_mismatch | 2.5 degrees or less, worst of 20 | 3.01 degrees, one sigma 0.82 (phase, tt, 20 samples) | open |
 | startup_time | 80 ns or less | 22.0 ns (startup, tt), 17.0 and 16.7 ns (startup, ff_cold, ff_hot) | open at ss |
 | startup_sequence | none wrong | 0 (startup, tt, ff_cold, ff_hot) | open at ss |
 | restorer_startup | 20 ns or less | 3.15 ns (restorer, tt), 22.05 ns (restorer, ss_hot) | open |
