@@ -57,6 +57,8 @@ def main():
     print(f"duty_max_pct = {figures['duty_max_pct']:.4f}")
     print(f"overlap_ps = {figures['overlap_ps']:.4f}")
     print(f"phase_error_deg = {figures['phase_error_deg']:.4f}")
+    print(f"rise_ps = {1e12 * figures['rise_s']:.3f}")
+    print(f"fall_ps = {1e12 * figures['fall_s']:.3f}")
     print(f"tap_duty_pct = {figures['tap_duty_pct']:.4f}")
     print(f"tap_freq_error_pct = "
           f"{abs(figures['tap_freq_hz'] / figures['freq_hz'] - 1) * 100:.4f}")

@@ -98,6 +98,26 @@ def duty_cycles(time, values, level, start=0.0):
     return high / periods
 
 
+def transition_s(time, values, vdd, start=0.0, edge="rise"):
+    """Mean 10 to 90% transition time of the given edge after start.
+
+    Each 90% crossing (10% for a fall) is paired with the last crossing of
+    the other level before it, so a run that starts mid-edge is skipped.
+    """
+    low, high = 0.1 * vdd, 0.9 * vdd
+    first, last = (low, high) if edge == "rise" else (high, low)
+    begins = edges_after(time, values, first, start, edge)
+    ends = edges_after(time, values, last, start, edge)
+    if begins.size == 0 or ends.size == 0:
+        raise MeasureError(f"no whole {edge} edge from 10% to 90% after {start:.4e} s")
+
+    index = np.searchsorted(begins, ends, side="right") - 1
+    whole = index >= 0
+    if not np.any(whole):
+        raise MeasureError(f"no whole {edge} edge from 10% to 90% after {start:.4e} s")
+    return float(np.mean(ends[whole] - begins[index[whole]]))
+
+
 # ---------------------------------------------------------------------------
 # Two-signal figures
 # ---------------------------------------------------------------------------
@@ -242,6 +262,10 @@ def lo_figures(waves, vdd, start):
         "overlap_ps":      1e12 * max(overlaps),
         "phase_error_deg": named("lo_i/lo_q", phase_error_deg,
                                  time, phases[0], phases[1], level, start),
+        "rise_s":          max(named(name, transition_s, time, values, vdd, start, "rise")
+                               for name, values in zip(PHASES, phases)),
+        "fall_s":          max(named(name, transition_s, time, values, vdd, start, "fall")
+                               for name, values in zip(PHASES, phases)),
     }
 
     if TAP in waves:

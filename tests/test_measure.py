@@ -6,7 +6,7 @@ import pytest
 
 from gabrix.measure import (
     MeasureError, crossings, duty_cycles, frequency, lo_figures, overlap_s,
-    phase_error_deg, phase_lag_deg, startup_figures)
+    phase_error_deg, phase_lag_deg, startup_figures, transition_s)
 from gabrix.waveform import Waveforms
 
 VDD     = 1.2
@@ -278,3 +278,44 @@ def test_startup_never_good_raises():
     two_hot = lo_waves(starts, gaps={name: GAP - QUARTER for name in PHASES}, reset=True)
     with pytest.raises(MeasureError, match="never"):
         startup_figures(two_hot, VDD, RELEASE)
+
+
+# ---------------------------------------------------------------------------
+# Edge times
+# ---------------------------------------------------------------------------
+
+def ramps(rise, fall, cycles=4):
+    """Trapezoids with full-swing ramps of the given lengths, one per period."""
+    points, values = [0.0], [0.0]
+    for k in range(cycles):
+        begin = 50e-12 + k * PERIOD
+        points += [begin, begin + rise, begin + PERIOD / 4, begin + PERIOD / 4 + fall]
+        values += [0.0, VDD, VDD, 0.0]
+    time = grid(cycles * PERIOD + 100e-12)
+    return time, np.interp(time, points + [time[-1]], values + [0.0])
+
+
+@pytest.mark.parametrize("rise, fall", [(50e-12, 20e-12), (20e-12, 50e-12)])
+def test_transition_both_edges(rise, fall):
+    time, values = ramps(rise, fall)
+    assert transition_s(time, values, VDD, 0.0, "rise") == pytest.approx(0.8 * rise, abs=0.2e-12)
+    assert transition_s(time, values, VDD, 0.0, "fall") == pytest.approx(0.8 * fall, abs=0.2e-12)
+
+
+def test_transition_skips_edge_cut_by_start():
+    time, values = ramps(60e-12, 20e-12)
+    start = 50e-12 + 30e-12
+    assert transition_s(time, values, VDD, start, "rise") == pytest.approx(48e-12, abs=0.2e-12)
+
+
+def test_transition_of_low_swing_raises():
+    time, values = ramps(50e-12, 20e-12)
+    with pytest.raises(MeasureError):
+        transition_s(time, 0.8 * values, VDD, 0.0, "rise")
+
+
+def test_lo_figures_report_worst_edges():
+    starts = steady()
+    figures = lo_figures(lo_waves(starts, tap=True), VDD, starts[1])
+    assert figures["rise_s"] == pytest.approx(0.8 * EDGE, abs=0.2e-12)
+    assert figures["fall_s"] == pytest.approx(0.8 * EDGE, abs=0.2e-12)
