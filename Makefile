@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/gabrix.toml
 RUN_DIR := build/signoff/gabrix.sim.startup/spec/startup/tt
 
-.PHONY: run test pytest signoff clean
+.PHONY: run test pytest signoff crossings startup-mismatch clean
 
 run:
 	signoff sim $(CONFIG) startup --corner tt
@@ -18,6 +18,23 @@ pytest:
 
 signoff:
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Sweeps outside CI, results recorded in doc/design_notes.rst
+# ---------------------------------------------------------------------------
+CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives
+SKEWED    := sf_typ,fs_typ,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high
+RELEASES  := 100.000,100.035,100.070,100.105,100.140,100.175,100.210,100.245
+
+crossings:
+	signoff sim sweeps/crossings.toml bias_release ring_sweep restorer core \
+	    --corner $(CROSSINGS),$(SKEWED) --out build/crossings
+
+startup-mismatch:
+	signoff sim sweeps/startup_mismatch.toml startup --corner tt --samples 20 \
+	    --out build/startup_mismatch
+	signoff sim $(CONFIG) startup --corner tt --at release_ns=$(RELEASES) \
+	    --out build/startup_release
 
 clean:
 	rm -rf build

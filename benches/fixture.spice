@@ -28,6 +28,16 @@ Xbuf3  trim3 word3 vdd vss  sg13g2_buf_1
 Xbuf4  trim4 word4 vdd vss  sg13g2_buf_1
 .ends gabrix_trim_word
 
+* typical trim code 26, the code nearest 3.6 GHz at tt
+.subckt gabrix_trim_typical trim0 trim1 trim2 trim3 trim4 vdd vss
+Xword  trim0 trim1 trim2 trim3 trim4 vdd vss  gabrix_trim_word bit0=0 bit1=1 bit2=0 bit3=1 bit4=1
+.ends gabrix_trim_typical
+
+* code 27, one above the typical code, for df/dI
+.subckt gabrix_trim_next trim0 trim1 trim2 trim3 trim4 vdd vss
+Xword  trim0 trim1 trim2 trim3 trim4 vdd vss  gabrix_trim_word bit0=1 bit1=1 bit2=0 bit3=1 bit4=1
+.ends gabrix_trim_next
+
 * ---------------------------------------------------------------------------
 * Power-down through a kit buffer, released at release_ns
 * ---------------------------------------------------------------------------

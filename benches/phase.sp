@@ -1,6 +1,6 @@
-Gabrix I-to-Q phase of the restorer and core over 10 LO cycles
+Gabrix I-to-Q phase of the restorer, wake block and core over 10 LO cycles
 * ---------------------------------------------------------------------------
-* phase.sp : restorer and core phases for the mismatch run
+* phase.sp : restorer, wake and core phases for the mismatch run
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/fixture.spice
 
@@ -23,10 +23,11 @@ Vring     ring_source 0 pulse(0 {vdd} 0.6n 30p 30p {period/2-30p} {period})
 Xring     ring_tap    ring_source vdd_bench 0 sg13g2_inv_1
 
 * ---------------------------------------------------------------------------
-* Restorer, core and loads
+* Restorer, wake block, core and loads
 * ---------------------------------------------------------------------------
 Xrestorer ring_tap pd clk clkb vdd 0 gabrix_restorer
-Xcore     clk clkb pd lo_i lo_q lo_ib lo_qb tap_i tap_q vdd 0 gabrix_core
+Xwake     clk clkb pd clk_gated vdd 0 gabrix_wake
+Xcore     clk_gated pd lo_i lo_q lo_ib lo_qb tap_i tap_q vdd 0 gabrix_core
 Xloads    lo_i lo_q lo_ib lo_qb tap_i tap_q pd vdd_bench 0 gabrix_loads
 
 * ---------------------------------------------------------------------------
@@ -39,7 +40,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(vdd) v(pd) v(xcore.clk_reg) v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i)
-tran 5p 32.5n
+tran 5p 34n
 
 meas tran supply find v(vdd) at=0.4n
 let half = supply/2

@@ -17,12 +17,10 @@ Xpd    pd pd_source vbench 0  sg13g2_buf_1
 Xpdr   pd_ring vbench 0  gabrix_pd_control release_ns=0.1
 
 * ---------------------------------------------------------------------------
-* Copy A at code 27 with its current senses
+* Copy A at the typical code with its current senses
 * ---------------------------------------------------------------------------
-Iref_a  0 iref_a  dc 10u
-Rsrc_a  iref_a 0  10Meg
-Csrc_a  iref_a 0  1p
-Xtrim_a trim0_a trim1_a trim2_a trim3_a trim4_a vbench 0  gabrix_trim_word bit0=1 bit1=1 bit2=0 bit3=1 bit4=1
+Xref_a  iref_a 0  gabrix_reference
+Xtrim_a trim0_a trim1_a trim2_a trim3_a trim4_a vbench 0  gabrix_trim_typical
 Xbias_a iref_a pd trim0_a trim1_a trim2_a trim3_a trim4_a bias_p_a bias_n_a vdd 0  gabrix_bias
 Xring_a bias_p_a bias_n_a pd_ring tap_a vdd 0  gabrix_ring
 Xrest_a tap_a pd clk_a clkb_a vdd 0  gabrix_restorer
@@ -51,12 +49,10 @@ Hqn     own_n 0  Vqn 1
 Hqp     own_p 0  Vqp 1
 
 * ---------------------------------------------------------------------------
-* Copy B at code 28, for df/dI
+* Copy B one code higher, for df/dI
 * ---------------------------------------------------------------------------
-Iref_b  0 iref_b  dc 10u
-Rsrc_b  iref_b 0  10Meg
-Csrc_b  iref_b 0  1p
-Xtrim_b trim0_b trim1_b trim2_b trim3_b trim4_b vbench 0  gabrix_trim_word bit0=0 bit1=0 bit2=1 bit3=1 bit4=1
+Xref_b  iref_b 0  gabrix_reference
+Xtrim_b trim0_b trim1_b trim2_b trim3_b trim4_b vbench 0  gabrix_trim_next
 Xbias_b iref_b pd trim0_b trim1_b trim2_b trim3_b trim4_b bias_p_b bias_n_b vdd 0  gabrix_bias
 Xring_b bias_p_b bias_n_b pd_ring tap_b vdd 0  gabrix_ring
 Xrest_b tap_b pd clk_b clkb_b vdd 0  gabrix_restorer

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# post_phase.py : I-to-Q phase error of the phase bench
+# post_phase.py : I-to-Q phase error and signed skew of the phase bench
 # ---------------------------------------------------------------------------
 import os
 import sys
@@ -17,10 +17,13 @@ try:
     if len(rises) < CYCLES + 1:
         raise measure.MeasureError(f"{len(rises)} I edges, {CYCLES + 1} needed")
     start = rises[-(CYCLES + 1)] - 1e-12
-    error = measure.phase_error_deg(waves.time, waves["lo_i"], waves["lo_q"],
-                                    VDD / 2, start)
+    skew = measure.phase_lag_deg(waves.time, waves["lo_i"], waves["lo_q"],
+                                 VDD / 2, start) - 90.0
+    error = abs(skew)
 except (KeyError, waveform.WaveformError, measure.MeasureError) as problem:
     print(f"post_phase: {problem}", file=sys.stderr)
     sys.exit(1)
 
 print(f"phase_error_deg = {error:.4f}")
+# signed I-to-Q skew, Q late positive, for the sigma over mismatch samples
+print(f"phase_skew_deg = {skew:.4f}")

@@ -9,8 +9,6 @@ import numpy as np
 from gabrix import front
 from gabrix.ngspice import SimulationError, Simulator
 
-BASE_LEG = 32       # N, in LSB
-LSB_UA   = 10 / 15  # mirror unit, iref over the 15-unit diode
 TARGET_HZ = 3.6e9
 
 
@@ -22,8 +20,9 @@ def main():
     # steps and span
     steps = 100 * np.abs(np.diff(frequency)) / np.minimum(frequency[:-1], frequency[1:])
 
-    # period = a/I + b over the nominal trim law
-    current_ua = (BASE_LEG + np.arange(front.CODES)) * LSB_UA
+    # period = a/I + b over the nominal trim law of benches/trim_law.param
+    law = front.trim_law()
+    current_ua = front.trim_current_ua(np.arange(front.CODES), law)
     slope, intercept = np.polyfit(1 / current_ua, 1e12 / frequency, 1)
 
     for code, value in enumerate(frequency):
@@ -35,6 +34,9 @@ def main():
     print(f"f_min_ghz = {frequency.min() / 1e9:.5f}")
     print(f"f_max_ghz = {frequency.max() / 1e9:.5f}")
     print(f"target_error_pct = {100 * np.min(np.abs(frequency / TARGET_HZ - 1)):.4f}")
+    print(f"target_code = {int(np.argmin(np.abs(frequency / TARGET_HZ - 1)))}")
+    print(f"trim_base = {law['trim_base']:g}")
+    print(f"trim_lsb_ua = {law['trim_lsb_ua']:.5f}")
 
 
 if __name__ == "__main__":

@@ -7,9 +7,12 @@ Gabrix design review table
 
 The architecture was reviewed before any circuit was drawn, by reading and hand
 calculation against the kit's models and Liberty files. A second reading of the
-plan and the specification added cases R1 to R3. Each case that held is listed
-below with its severity, the fix taken, and the bench or run that shows it.
-The last column also says what is still open or not built yet.
+plan and the specification added cases R1 to R3. The first build was then
+reviewed by its netlists, its sign-off run and short block simulations at the
+corners where it stopped (RV1 to RV10), and the revised plan once more (RP1 to
+RP5). Each case that held is listed below with its severity, the fix taken,
+and the bench or run that shows it. The last column also says what is still
+open or not built yet.
 
 2. Findings
 ===========
@@ -126,3 +129,95 @@ pending list in ``signoff/pending``.
        done is asserted with count 0 and pass 0.
      - Not built yet, with the test logic. Its bench must stop the LO after a
        good measurement.
+   * - RV1
+     - The weak cross-couple of the restorer's clk and clkb paths fed back onto
+       the squaring node, so at ss_hot clk stayed low after one edge.
+     - serious
+     - The cross-couple was removed. No stage of the restorer has positive
+       feedback around it.
+     - ``restorer`` bench (startup_ns, skew_ps) and ``lo`` and ``startup``
+       benches at every corner.
+   * - RV2
+     - The minimum tap inverter gave a 0.07 to 0.80 V triangle into the 37 fF
+       coupling capacitor at ss_hot.
+     - serious
+     - Every ring node drives an equal two-inverter buffer (tap and two
+       dummies), and the coupling capacitor is 20 fF.
+     - ``restorer`` and ``lo`` benches at every corner.
+   * - RV3, RP1
+     - With skewed process the clock lost its 50% duty, and a duty integrator
+       wound up in power-down would open the gate at a bad duty.
+     - serious
+     - A duty loop in the restorer, held at its mid-point in power-down.
+     - ``restorer`` bench (clk_duty_pct) at every corner and, by
+       ``make crossings``, at sf and fs; ``startup`` bench
+       (gate_clk_duty_min_pct, gate_clk_duty_max_pct); rows of the project's
+       own on both.
+   * - RV4
+     - From a clean 2.8 GHz clock at ss_hot the register dropped the token.
+     - serious
+     - Clock buffer and register sized to run from a bench clock at 1.15
+       times the top ring frequency of each corner.
+     - ``core`` bench with clock_ghz set per corner, and the function rows.
+   * - RV5
+     - Ring node n3 floated in power-down, and its dummy drew 3.78 uA.
+     - moderate
+     - A clamp on every ring node.
+     - ``pd_current`` bench at every corner.
+   * - RV6
+     - The replica diode ran 24 to 29% high at ff_hot, so code 0 was 13.1%
+       fast.
+     - serious
+     - The diode and replica share one cascode gate, and the trim law was
+       rescaled (N of 32, LSB of 10/14 uA).
+     - ``bias_release`` bench (replica_error_pct), ``trim`` bench, and the
+       ``lo`` bench with the project's row trim_error_reachable at tt,
+       ff_cold and ff_hot.
+   * - RV7
+     - 3.6 GHz is out of reach of a 5-bit trim with 2% steps on slow silicon
+       at 1.08 V.
+     - serious, no fix
+     - None within a current-starved three-stage ring. trim_error stays unmet
+       there with its best figure, and every other row holds at the top code.
+     - Three recorded attempts in ``doc/attempts/``, the ``trim`` bench at
+       ss_hot and ss_cold, and the pending list.
+   * - RV8, RP4
+     - A weak output PMOS set the fall-to-rise gap, so the LO rise was slow
+       and a 6 ps gap left no room for mismatch.
+     - moderate
+     - Sharp matched edges and a small fixed lead of the falling path.
+     - ``lo`` bench (rise_ps, fall_ps, duty, overlap) at every corner and the
+       ``phase`` bench over mismatch.
+   * - RV9
+     - The worst of 20 phase samples was 3.01 degrees, one sigma 0.82.
+     - serious
+     - Flop output stages, driver first stages and clock branches sized for
+       matching.
+     - ``phase`` bench over 20 samples (phase_error_mismatch).
+   * - RV10
+     - Ring, restorer and bias carried no wire loads.
+     - moderate
+     - Estimated wire loads on every node that a layout would lengthen.
+     - Every bench that includes those blocks.
+   * - RP2
+     - The ripple counter's last bit changed at an uncontrolled phase, so the
+       enable could cut the first register clock pulse short.
+     - serious
+     - The terminal count is retimed so that the enable changes only while
+       clk is low.
+     - ``startup`` bench at every corner and ``make startup-mismatch``
+       (20 mismatch samples and eight pd release times across one ring
+       period).
+   * - RP3
+     - An .ac loop gain at a saturated operating point proves nothing.
+     - moderate
+     - Each restorer loop is opened at its own running operating point by a
+       series injection that keeps it closed for DC.
+     - ``restorer_loop`` bench (phase_margin_deg, the smaller of
+       pm_selfbias_deg and pm_duty_deg) and the duty step in the design notes.
+   * - RP5
+     - The lo, startup and phase benches alone need 80 to 135 CPU minutes.
+     - moderate
+     - The whole run aims at 30 minutes of wall time on 8 cores and never
+       passes 45. Long sweeps are make targets.
+     - The time that ``.ci/run`` prints.

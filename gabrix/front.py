@@ -1,11 +1,13 @@
 # ---------------------------------------------------------------------------
 # front.py : ring frequency of bias, ring and restorer against code
 # ---------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 from .ngspice import SimulationError
 
 ROOT        = Path(__file__).resolve().parents[1]
+TRIM_LAW    = ROOT / "benches" / "trim_law.param"
 CODES       = 32
 LO_PER_RING = 4
 
@@ -19,29 +21,83 @@ RISES           = 8
 WINDOW_NS       = 6.5
 
 
+PARAM = re.compile(r"^\.param\s+([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def trim_law(path=TRIM_LAW):
+    """The .param lines of the trim law file, as numbers by name.
+
+    A value is a number, or an expression in braces over names defined on
+    lines above it, as ngspice reads it.
+    """
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = PARAM.match(line.strip())
+        if not match:
+            continue
+        name, text = match.group(1).lower(), match.group(2)
+        if text.startswith("{") and text.endswith("}"):
+            text = text[1:-1]
+            if not re.fullmatch(r"[\w\s.+\-*/()]+", text):
+                raise ValueError(f"{path}: {name} = {text} is not plain arithmetic")
+            values[name] = float(eval(text, {"__builtins__": {}}, dict(values)))
+        else:
+            values[name] = float(text)
+    for name in ("trim_base", "trim_lsb_ua"):
+        if name not in values:
+            raise ValueError(f"{path} does not set {name}")
+    return values
+
+
+def trim_current_ua(code, law=None):
+    """Nominal output diode current at a trim code, (N + code) x I_lsb."""
+    law = law or trim_law()
+    return (law["trim_base"] + code) * law["trim_lsb_ua"]
+
+
 def trim_bits(code):
     if not 0 <= code < CODES:
         raise ValueError(f"trim code {code} out of 0..{CODES - 1}")
     return " ".join(f"bit{bit}={(code >> bit) & 1}" for bit in range(5))
 
 
-def stimulus(code, release_ns=None):
+def stimulus(code, release_ns=None, pin_v=0.62):
     """Supplies, reference, power-down and trim word for a bench.
 
-    With no release time, pd is low from the start.
+    With no release time, pd is low from the start. With one, the supplies
+    ramp up from zero with pd high, as at power-up, and the deck must run
+    its transient with uic, because the power-down operating point of the
+    whole generator does not converge at tt and ss_cold. The reference pin
+    then starts at pin_v, which should be its settled level at the corner.
     """
     if release_ns is None:
+        supplies = "Vdd    vdd    0  {vdd}\nVbench vbench 0  {vdd}"
         power_down = "Vpd    pd_source 0  dc 0\nXpd    pd pd_source vbench 0  sg13g2_buf_1"
     else:
+        supplies = ("Vdd    vdd    0  pwl(0 0 1n {vdd})\n"
+                    "Vbench vbench 0  pwl(0 0 1n {vdd})\n"
+                    f".ic v(iref)={pin_v}")
         power_down = f"Xpd    pd vbench 0  gabrix_pd_control release_ns={release_ns}"
     return f"""
 .include {ROOT}/benches/fixture.spice
-Vdd    vdd    0  {{vdd}}
-Vbench vbench 0  {{vdd}}
+{supplies}
 Xref   iref 0  gabrix_reference
 {power_down}
 Xtrim  trim0 trim1 trim2 trim3 trim4 vbench 0  gabrix_trim_word {trim_bits(code)}
 """
+
+
+def reference_pin_v(simulator, code):
+    """Settled iref pin voltage from an operating point of the bias alone."""
+    deck = stimulus(code) + """
+Xbias  iref pd trim0 trim1 trim2 trim3 trim4 bias_p bias_n vdd 0  gabrix_bias
+.control
+op
+let pin_v = v(iref)
+print pin_v
+.endc
+"""
+    return simulator.run(f"pin_code{code:02d}", deck, expect=["pin_v"])["pin_v"]
 
 
 def front_end_deck(code, vdd, run_in_ns=RUN_IN_NS):

@@ -9,6 +9,7 @@ PHASES            = ("lo_i", "lo_q", "lo_ib", "lo_qb")
 TAP               = "tap_i"
 SETTLED_PERIODS   = 5
 SETTLED_TOLERANCE = 0.01
+GATE_PERIODS      = 4
 
 # Two phases may be high together for an eighth of the cycle at most. A
 # register stuck at 1100 overlaps adjacent phases by a quarter period less
@@ -321,3 +322,29 @@ def startup_figures(waves, vdd, release):
         "startup_ns":      1e9 * (begins[first] - release),
         "wrong_sequences": wrong_sequences(time, phases, level, release),
     }
+
+
+def release_time(time, pd, vdd):
+    """Power-down release, the first fall of pd through VDD/2."""
+    falls = crossings(time, pd, vdd / 2.0, "fall")
+    if falls.size == 0:
+        raise MeasureError("pd never falls through VDD/2")
+    return float(falls[0])
+
+
+def gate_duty(time, clk, enable, vdd, periods=GATE_PERIODS):
+    """Lowest and highest clk duty over the first whole periods after enable rises.
+
+    These are the first clock periods that the gate passes to the register.
+    """
+    level = vdd / 2.0
+    opens = crossings(time, enable, level, "rise")
+    if opens.size == 0:
+        raise MeasureError("the gate enable never rises")
+    duties = named("clk", duty_cycles, time, clk, level, float(opens[0]))
+    if duties.size < periods:
+        raise MeasureError(
+            f"clk: {duties.size} whole periods after the gate opens, "
+            f"{periods} needed")
+    first = duties[:periods]
+    return 100.0 * float(first.min()), 100.0 * float(first.max())

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* gabrix_release.spice : 64-edge release counter and gate enable latch
+* gabrix_release.spice : 64-edge release counter and retimed gate enable
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
@@ -75,30 +75,45 @@ XMPB5 bitb5 bit5 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1  ; 2x n
 Xdone vdd bitb5 bit5 vss pd done vdd vss gabrix_flop
 
 * ---------------------------------------------------------------------------
-* Synchroniser
+* Retiming of the terminal count
 * ---------------------------------------------------------------------------
-* The done flag rises a ripple delay after the 64th edge, at any clock
-* phase. One flop on clk moves that change to just after a rising edge, so
-* the enable latch below never opens on a changing input.
-Xsync done clk clkb vss pd synced vdd vss gabrix_flop
+* The done flag rises six ripple delays after the 64th edge, so it can
+* reach the first flop at any phase of clk, even inside its setup time,
+* where that flop resolves late. The second flop then always samples a
+* settled input, and its output changes one clk-to-q after a rising edge:
+* within the high half of clk at tt and the fast corners, and up to a few
+* tens of ps into the low half at ss, where clk-to-q is as long as half
+* a period.
+Xsync1 done    clk clkb vss pd synced1 vdd vss gabrix_flop
+Xsync2 synced1 clk clkb vss pd synced  vdd vss gabrix_flop
 
 * ---------------------------------------------------------------------------
-* Enable latch, transparent while clk is low
+* Enable latch, open while clk is low
 * ---------------------------------------------------------------------------
-* The latch node is the enable output itself, so enable settles one pass
-* gate after clk falls. Two inverters after the node missed the next rising
-* edge at ss_hot.
-XMNTL  synced  clkb     enable vss sg13_lv_nmos w=1.0u  l=0.13u ng=1 ; charges enable and the gate nand early in clk low
-XMPTL  synced  clk      enable vdd sg13_lv_pmos w=2.0u  l=0.13u ng=2 ; 2x n
-XMNIL  enableb enable   vss    vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; keeper only, light load on enable
-XMPIL  enableb enable   vdd    vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ; 2x n
+* The latch holds the complement of synced, so after the later of the clk
+* fall and the synced edge only one pass gate and the inverter that drives
+* the gate's enable inputs stand before enable, which so rises inside the
+* low half of clk, tens of ps before the next rising edge at every corner.
+* The latch switches on clk and a local complement only, so it opens
+* after clk has fallen at the gate's own clk pin, whatever the skew of
+* clkb.
+XMNSB  synced_b synced   vss   vss sg13_lv_nmos w=1.5u  l=0.13u ng=2 ; complement, drives the latch node through its gate
+XMPSB  synced_b synced   vdd   vdd sg13_lv_pmos w=3.0u  l=0.13u ng=2 ; 2x n
+XMNCL  clk_l   clk      vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1 ; local complement of clk
+XMPCL  clk_l   clk      vdd    vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1 ; 2x n
+XMNTL  held    clk_l    synced_b vss sg13_lv_nmos w=1.0u l=0.13u ng=2 ; latch input gate, drain on the storage node
+XMPTL  held    clk      synced_b vdd sg13_lv_pmos w=2.0u l=0.13u ng=2 ; 2x n
+XMNEN  enable  held     vss    vss sg13_lv_nmos w=1.5u  l=0.13u ng=2 ; drives the gate's enable inputs, about 6 fF
+XMPEN  enable  held     vdd    vdd sg13_lv_pmos w=3.0u  l=0.13u ng=2 ; 2x n
 
-* clocked feedback, enable = nor(enableb, pd)
-XMNFL1 enable  clk      nfl    vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; weak keeper, clock device at the node
-XMNFL2 nfl     enableb  vss    vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; weak keeper
-XMNFL3 enable  pd       vss    vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; pd clears the latch at any clock level
-XMPFL1 enable  clkb     pfl1   vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ; weak keeper, clock device at the node
-XMPFL2 pfl1    enableb  pfl2   vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ; weak keeper
-XMPFL3 pfl2    pd       vdd    vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ; pd opens the pull-up
+* clocked feedback while clk is high, held = nand(enable, pdb)
+XMNPD  pdb     pd       vss    vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 ; static pd complement
+XMPPD  pdb     pd       vdd    vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1 ; static pd complement
+XMNK1  held    clk      nk1    vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 ; weak keeper, clock device at the node
+XMNK2  nk1     enable   nk2    vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 ; weak keeper fed from enable
+XMNK3  nk2     pdb      vss    vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 ; pd opens the pull-down
+XMPK1  held    clk_l    pk1    vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1 ; weak keeper, clock device at the node
+XMPK2  pk1     enable   vdd    vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1 ; weak keeper fed from enable
+XMPK3  held    pdb      vdd    vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1 ; pd holds the gate closed at any clock level
 
 .ends gabrix_release

@@ -6,7 +6,8 @@ import pytest
 
 from gabrix.measure import (
     MeasureError, crossings, duty_cycles, frequency, lo_figures, overlap_s,
-    phase_error_deg, phase_lag_deg, startup_figures, transition_s)
+    gate_duty, phase_error_deg, phase_lag_deg, release_time, startup_figures,
+    transition_s)
 from gabrix.waveform import Waveforms
 
 VDD     = 1.2
@@ -319,3 +320,55 @@ def test_lo_figures_report_worst_edges():
     figures = lo_figures(lo_waves(starts, tap=True), VDD, starts[1])
     assert figures["rise_s"] == pytest.approx(0.8 * EDGE, abs=0.2e-12)
     assert figures["fall_s"] == pytest.approx(0.8 * EDGE, abs=0.2e-12)
+
+
+# ---------------------------------------------------------------------------
+# Release and clock gate
+# ---------------------------------------------------------------------------
+
+CLOCK = PERIOD / 4
+
+
+def clock_wave(time, duty, begin=0.2e-9):
+    rises = np.arange(begin, time[-1] - CLOCK, CLOCK)
+    return wave(time, rises, rises + duty * CLOCK)
+
+
+def test_release_time_is_pd_fall():
+    time = grid(3e-9)
+    pd = wave(time, [], [1.5e-9], high=True)
+    assert release_time(time, pd, VDD) == pytest.approx(1.5e-9, abs=0.1e-12)
+
+
+def test_release_without_pd_fall_raises():
+    time = grid(3e-9)
+    with pytest.raises(MeasureError):
+        release_time(time, np.full(time.size, VDD), VDD)
+
+
+@pytest.mark.parametrize("duty", [0.3, 0.7])
+def test_gate_duty_after_enable(duty):
+    time = grid(6e-9)
+    clk = np.where(time < 3e-9, clock_wave(time, 0.5), clock_wave(time, duty))
+    enable = wave(time, [3e-9], [])
+    low, high = gate_duty(time, clk, enable, VDD)
+    assert low == pytest.approx(100 * duty, abs=0.5)
+    assert high == pytest.approx(100 * duty, abs=0.5)
+
+
+def test_gate_duty_takes_both_extremes():
+    time = grid(6e-9)
+    rises = np.arange(0.2e-9, time[-1] - CLOCK, CLOCK)
+    duties = np.full(rises.size, 0.5)
+    duties[np.searchsorted(rises, 3e-9) + 1] = 0.6
+    clk = wave(time, rises, rises + duties * CLOCK)
+    enable = wave(time, [3e-9], [])
+    low, high = gate_duty(time, clk, enable, VDD)
+    assert low == pytest.approx(50, abs=0.5)
+    assert high == pytest.approx(60, abs=0.5)
+
+
+def test_gate_duty_without_enable_raises():
+    time = grid(6e-9)
+    with pytest.raises(MeasureError):
+        gate_duty(time, clock_wave(time, 0.5), np.zeros(time.size), VDD)
