@@ -3,9 +3,11 @@
 # ---------------------------------------------------------------------------
 PYTHON  ?= python3
 CONFIG  := signoff/gabrix.toml
+CORE    := signoff/gabrix_core.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RUN_DIR := build/signoff/gabrix.sim.startup/spec/startup/tt
 
-.PHONY: run test pytest signoff crossings startup-mismatch clean
+.PHONY: run test pytest signoff layout layout-png crossings startup-mismatch clean
 
 run:
 	signoff sim $(CONFIG) startup --corner tt
@@ -16,8 +18,18 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run $(CORE)
+
+# ---------------------------------------------------------------------------
+# Core layout, written into build/layout
+# ---------------------------------------------------------------------------
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gabrix_core.tcl < /dev/null
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/gabrix_core.gds doc/gabrix_core_layout.png
 
 # ---------------------------------------------------------------------------
 # Sweeps outside CI, results recorded in doc/design_notes.rst

@@ -9,8 +9,10 @@ Gabrix I-to-Q phase of the restorer, wake block and core over 10 LO cycles
 * ---------------------------------------------------------------------------
 * Supplies
 * ---------------------------------------------------------------------------
-Vdd       vdd       0 {vdd}
-Vbench    vdd_bench 0 {vdd}
+* The supplies ramp up from zero with pd high, because the power-down
+* operating point with the prescaler loads does not converge at tt.
+Vdd       vdd       0 pwl(0 0 1n {vdd})
+Vbench    vdd_bench 0 pwl(0 0 1n {vdd})
 
 * ---------------------------------------------------------------------------
 * Power-down and 3.6 GHz source
@@ -18,8 +20,8 @@ Vbench    vdd_bench 0 {vdd}
 * A kit inverter gives the ring tap real edges into the AC-coupled
 * restorer input. The source starts just after pd falls, as the ring does
 * once its clamp lets go.
-Xpd       pd          vdd_bench 0 gabrix_pd_control release_ns=0.5
-Vring     ring_source 0 pulse(0 {vdd} 0.6n 30p 30p {period/2-30p} {period})
+Xpd       pd          vdd_bench 0 gabrix_pd_control release_ns=3
+Vring     ring_source 0 pulse(0 {vdd} 3.1n 30p 30p {period/2-30p} {period})
 Xring     ring_tap    ring_source vdd_bench 0 sg13g2_inv_1
 
 * ---------------------------------------------------------------------------
@@ -33,16 +35,17 @@ Xloads    lo_i lo_q lo_ib lo_qb tap_i tap_q pd vdd_bench 0 gabrix_loads
 * ---------------------------------------------------------------------------
 * Phases for the post script
 * ---------------------------------------------------------------------------
-* The run stops about 11 LO cycles after the register clock starts at tt.
+* The run stops about 14 LO cycles after the register clock starts at tt,
+* and the post script reads the last 10.
 .control
 set noaskquit
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(vdd) v(pd) v(xcore.clk_reg) v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i)
-tran 5p 34n
+tran 5p 40n uic
 
-meas tran supply find v(vdd) at=0.4n
+meas tran supply find v(vdd) at=2n
 let half = supply/2
 meas tran pd_fall when v(pd)=$&half fall=1
 meas tran first_edge when v(xcore.clk_reg)=$&half rise=1 td=$&pd_fall

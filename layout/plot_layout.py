@@ -1,0 +1,30 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# plot_layout.py : PNG of the drawn register core
+# ---------------------------------------------------------------------------
+import os
+import sys
+
+import klayout.lay as lay
+
+WIDTH = 800
+HEIGHT = 800
+
+
+def main(gds, png):
+    layers = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech",
+                          "klayout", "tech", "sg13g2.lyp")
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(layers)
+    view.max_hier()
+    view.zoom_fit()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.save_image(png, WIDTH, HEIGHT)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_layout.py LAYOUT.gds IMAGE.png")
+    main(sys.argv[1], sys.argv[2])

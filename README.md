@@ -12,7 +12,7 @@ The ring is free-running and a 5-bit binary current trim sets its frequency.
 
 ```
  iref ──► bias mirror ──bias_p/bias_n──► ring 3.6 GHz ──► restorer ──clk/clkb──┬─► release counter (64 edges)
- trim[4:0] ─┘                                                                 │        │ enable
+ trim[4:0] ─┘                                               (duty loop)       │        │ enable
  pd ──► all blocks                                                            └─► clock gate ──► clock buffer
                                                                                                     │
              lo_i, lo_q, lo_ib, lo_qb ◄── 4 tapered drivers ◄── one-hot shift register (reset 1000) ◄┘
@@ -21,40 +21,45 @@ The ring is free-running and a 5-bit binary current trim sets its frequency.
 
 ## 1. Results
 
-This release works on transistors at tt, ff_cold and ff_hot, and stops at
-the two slow corners. The table below gives each row of the specification
-with its figure. Every figure is from the schematic with estimated wire
-loads, made by `signoff sim signoff/gabrix.toml BENCH` with the bench and
-corner named, and the CI run of `signoff run` repeats these runs. Rows that
-are not met stand in `signoff/pending` with their reasons.
+This release works on transistors at tt, ff_cold and ff_hot, starts at
+ss_cold at the typical code, and loses its token at ss_hot and at the top
+code at ss_cold. Every figure below is from the schematic with estimated
+wire loads, made by the sign-off run of `signoff run signoff/gabrix.toml`
+(bench and corner named), which CI repeats. Rows that are not met stand in
+`signoff/pending` with their reasons.
 
 | Row | Limit | Figure (bench, corner) | Status |
 |---|---|---|---|
 | function_typical | 16 good cycles or more | 25 (lo, tt) | met |
 | function_corners | 16 good cycles or more | 25 (lo, tt, ff_cold, ff_hot), none at ss_hot and ss_cold | open |
-| trim_step | 2% or less | 1.88% worst (trim, ss_cold), 1.33% (trim, tt) | met |
-| trim_error | 1% or less | 0.09% (lo, tt), 5.3% (lo, ff_cold), 13.1% (lo, ff_hot), slow corners out of range | open |
-| duty_low, duty_high | 23.0 to 25.0% | 23.32 to 23.37% (lo, tt), 23.42 to 23.84% (lo, ff_cold, ff_hot) | open at ss |
+| trim_step | 2% or less | 1.84% worst (trim, ss_cold), 1.64% (trim, tt) | met |
+| trim_error | 1% or less | 0.07% (lo, tt), 0.17% (lo, ff_cold), 0.47% (lo, ff_hot); top code 2.80 GHz at ss_hot and 2.71 GHz at ss_cold (trim), out of reach | open |
+| duty_low, duty_high | 23.0 to 25.0% | 23.89% (lo, tt), 24.17 to 24.20% (lo, ff_cold, ff_hot) | open at ss |
 | overlap | 8 ps or less | 0 ps (lo, tt, ff_cold, ff_hot) | open at ss |
-| phase_error_typical | 1.0 degree or less | 0.024 degree (lo, tt) | met |
-| phase_error_mismatch | 2.5 degrees or less, worst of 20 | 3.01 degrees, one sigma 0.82 (phase, tt, 20 samples) | open |
-| startup_time | 80 ns or less | 22.0 ns (startup, tt), 17.0 and 16.7 ns (startup, ff_cold, ff_hot) | open at ss |
-| startup_sequence | none wrong | 0 (startup, tt, ff_cold, ff_hot) | open at ss |
-| restorer_startup | 20 ns or less | 3.15 ns (restorer, tt), 22.05 ns (restorer, ss_hot) | open |
-| restorer_stability | 45 degrees or more | 77.7 (restorer_loop, tt), 75.8 worst (ff_cold) | met |
-| power_enabled | 6 mW or less | 3.50 mW (power, tt) | met |
-| power_down_current | 15 uA or less | 0.016 uA (pd_current, tt), 3.81 uA worst (ff_cold) | met |
-| phase_noise, stretch | -95 dBc/Hz or less | -77.3 dBc/Hz estimate from .noise (phase_noise, tt) | not met, gates nothing |
+| phase_error_typical | 1.0 degree or less | 0.004 degree (lo, tt) | met |
+| phase_error_mismatch | 2.5 degrees or less, worst of 20 | 2.65 degrees, one sigma 1.10 (phase, tt, 20 samples) | open |
+| startup_time | 80 ns or less | 25.3 ns (startup, tt), 37.9 ns (startup, ss_cold), none at ss_hot | open at ss_hot |
+| startup_sequence | none wrong | 0 (startup, tt, ss_cold) | open at ss_hot |
+| restorer_startup | 20 ns or less | 7.3 ns (restorer, tt), 10.6 ns worst (restorer, ss_cold) | met |
+| restorer_stability | 45 degrees or more | 80.6 (restorer_loop, tt), 66.4 worst (ss_cold) | met |
+| power_enabled | 6 mW or less | 3.73 mW (power, tt) | met |
+| power_down_current | 15 uA or less | 0.025 uA (pd_current, tt), 1.22 uA worst (ff_hot) | met |
+| phase_noise, stretch | -95 dBc/Hz or less | -77.6 dBc/Hz estimate from .noise, bias noise dominant (phase_noise, tt) | not met, gates nothing |
 | model_frequency, test and flow rows | | model, test logic and flow not built yet | open |
 
 Rows of the project's own guard the 50% test tap (tap_duty_low, tap_duty_high,
-tap_frequency: 51.4 to 52.1% where the generator runs, lo bench) and the
-crossing of fast silicon with the low supply (trim_reach_fast_low_supply:
-the nearest code lies within 0.26% of 3.6 GHz, trim at ff_cold and ff_hot
-with vdd = 1.08 V).
+tap_frequency: 51.3 to 52.1% where the generator runs, lo bench), the
+crossing of fast silicon with the low supply (trim_reach_fast_low_supply,
+trim at ff_cold and ff_hot with vdd = 1.08 V), the trim error where the trim
+reaches 900 MHz (trim_error_reachable at tt, ff_cold and ff_hot), the clk duty
+at the restorer output (restorer_clk_duty_low and _high: 47.9 to 49.1%,
+restorer bench) and at the clock gate's opening (gate_clk_duty_low and _high:
+46.0 to 49.8%, startup bench), and the LO edges into the mixer load at tt
+(lo_rise_time and lo_fall_time: 57.9 and 49.2 ps, lo bench).
 
 The four phases at tt in the last nanoseconds of the startup bench are shown
-below. The plot is made by `make run` and copied here.
+below. The plot was made by benches/plot_phases.py from the startup run at tt
+of the sign-off run, as `make run` makes it.
 
 ![Four LO phases at tt](doc/gabrix_phases.png)
 
@@ -65,11 +70,15 @@ Two commands cover normal work. Both run from the project root.
 | Command | What it does |
 |---|---|
 | `make run` | Simulates the whole generator on transistors at the typical corner from power-down release and plots the four phases into `build/gabrix_phases.png` (needs matplotlib). |
-| `make test` | Runs the measurement tests (`python3 -m pytest -q tests`), then `signoff run signoff/gabrix.toml`, the whole sign-off. |
+| `make test` | Runs the measurement tests (`python3 -m pytest -q tests`), draws the core (`make layout`), then runs `signoff run` on `signoff/gabrix.toml` (the generator, kind models) and `signoff/gabrix_core.toml` (the drawn core, kind analog), the whole sign-off. |
 
-The project needs these tools on the PATH: ngspice (45 was used), Python 3
-with numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`,
-the project's sign-off command. Only a last line of `SIGNOFF PASS` from
+`make layout` draws the core with Magic from `layout/gabrix_core.tcl` into
+`build/layout/gabrix_core.gds`, and `make layout-png` renders it into
+`doc/gabrix_core_layout.png` with KLayout.
+
+The project needs these tools on the PATH: ngspice (45 was used), Magic,
+Netgen and KLayout, Python 3 with numpy and pytest, the IHP SG13G2 PDK under
+`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the
 pending list in `signoff/pending`, which CI prints. `.ci/run` installs what it
 uses and then calls `make test`.
@@ -84,16 +93,18 @@ Each block is one hand-written SPICE subcircuit in `spice/`. The top level
 
 | Block | Ports | Function |
 |---|---|---|
-| gabrix_bias | iref pd trim0..trim4 bias_p bias_n vdd vss | Cascoded NMOS mirror from iref, a base leg and binary legs of 1 to 16 LSB, into a PMOS diode and a replica NMOS diode |
-| gabrix_ring | bias_p bias_n pd tap vdd vss | Three current-starved inverters with a power-down clamp and one minimum tap inverter on each node |
-| gabrix_restorer | in pd clk clkb vdd vss | MIM coupling into a self-biased inverter, then matched clk and clkb paths |
+| gabrix_bias | iref pd trim0..trim4 bias_p bias_n vdd vss | Cascoded NMOS mirror from iref, a base leg of 32 LSB and binary legs of 1 to 16 LSB, into a PMOS diode and a replica NMOS diode that share one cascode gate |
+| gabrix_ring | bias_p bias_n pd tap vdd vss | Three current-starved inverters, a power-down clamp on every node, and an equal two-inverter buffer on every node (one tap, two dummies) |
+| gabrix_restorer | in pd clk clkb vdd vss | MIM coupling into a self-biased inverter, squaring inverters, matched clk and clkb paths with no positive feedback, and a duty loop held at its mid-point in power-down |
+| gabrix_release | clk clkb pd enable vdd vss | 64-edge ripple counter, reset by pd, retimed into an enable latch that changes only while clk is low |
+| gabrix_wake | clk clkb pd clk_gated vdd vss | Release counter and register clock gate |
 | gabrix_flop | d clk clkb set reset q vdd vss | Static TG master-slave flop, set and reset in the clocked feedback only |
-| gabrix_release | clk clkb pd enable vdd vss | 64-edge ripple counter, reset by pd, and the enable latch of the clock gate |
 | gabrix_clock_buffer | clk_gated clk_reg clkb_reg vdd vss | Balanced complementary register clocks |
 | gabrix_shift_register | clk_reg clkb_reg pd q_i q_q q_ib q_qb vdd vss | Four flops in a one-hot ring, loaded with 1000 by pd |
-| gabrix_driver | in out vdd vss | Tapered mixer-gate driver, falling edge faster than rising |
+| gabrix_driver | in out vdd vss | Tapered mixer-gate driver, with separate gate drivers for the output pull-down and pull-up, the pull-down leading |
+| gabrix_tap_gates | set_phase reset_phase hold set reset vdd vss | NOR input gates of one test tap latch |
 | gabrix_tap | set reset out vdd vss | NOR set-reset latch giving a 50% copy of a phase |
-| gabrix_core | clk clkb pd lo_i lo_q lo_ib lo_qb tap_i tap_q vdd vss | Release, clock gate, clock buffer, register, drivers and taps |
+| gabrix_core | clk_gated pd lo_i lo_q lo_ib lo_qb tap_i tap_q vdd vss | Clock buffer, register, drivers and taps, the drawn block |
 | gabrix | iref pd trim0..trim4 lo_i lo_q lo_ib lo_qb tap_i tap_q vdd vss | Top level |
 
 The pins of the generator are listed below. Trim bits and pd are CMOS inputs.
@@ -121,19 +132,29 @@ The benches are listed below.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| lo | trim search on bias, ring and restorer, then the whole generator for 25 LO cycles after settling | good_cycles, trim_error_pct, duty_min_pct, duty_max_pct, overlap_ps, phase_error_deg, tap_duty_pct |
-| trim | bias, ring and restorer at all 32 codes | step_max_pct, a_ps_ua, b_ps, code_span_ratio |
-| phase | restorer and core from a 3.6 GHz source, 20 mismatch samples at tt | phase_error_deg |
-| startup | whole generator, pd released at 2 ns | startup_ns, wrong_sequences |
-| restorer | bias, ring and restorer from release | startup_ns |
-| restorer_loop | restorer self-bias loop by .ac | phase_margin_deg |
-| power | whole generator enabled at code 27 | power_mw |
-| pd_current | whole generator in power-down | idd_ua |
+| lo | trim search on bias, ring and restorer, then the whole generator for 25 LO cycles after settling, again at a neighbouring code where the running core's offset puts it nearer | good_cycles, trim_error_pct, duty_min_pct, duty_max_pct, overlap_ps, phase_error_deg, rise_ps, fall_ps, tap_duty_pct |
+| trim | bias, ring and restorer at all 32 codes | step_max_pct, a_ps_ua, b_ps, code_span_ratio, target_error_pct |
+| phase | restorer, wake block and core from a 3.6 GHz source, 20 mismatch samples at tt | phase_error_deg, phase_skew_deg |
+| startup | whole generator, pd released at 100 ns after a power-up in power-down | startup_ns, wrong_sequences, gate_clk_duty_min_pct, gate_clk_duty_max_pct |
+| restorer | bias, ring and restorer from release | startup_ns (rail to rail and duty within 45 to 55%), clk_duty_pct, skew_ps |
+| restorer_loop | both restorer loops, each opened at its running operating point | phase_margin_deg, pm_selfbias_deg, pm_duty_deg |
+| power | whole generator enabled at the typical code | power_mw |
+| pd_current | whole generator in power-down after a power-up | idd_ua |
 | phase_noise | starving-current noise by .noise and df/dI of the ring, an estimate | pn_1mhz_dbc, pn_bias_dbc, pn_ring_dbc |
 | ring_sweep | ring alone against its starving current | fon_ghz, a_ps_ua, b_ps |
-| flop | one flop with the real clock buffer | clk_to_q_ps, setup_ps, skew_ps, budget_ps |
-| bias_release | bias alone from release | settle_ns, kick_mv |
-| core | core from a 3.6 GHz bench clock | good_cycles and edge figures |
+| flop | one flop with the real clock buffer, clock set by clock_ghz | clk_to_q_ps, setup_ps, skew_ps, budget_ps |
+| bias_release | bias alone from release | settle_ns, replica_error_pct, headroom figures |
+| core | wake block and core from a bench clock set by clock_ghz | good_cycles, release, edge, gap and power figures |
+| restorer_step | duty loop response to a trip-point step | settling and overshoot |
+| core_phase | drawn core alone from a 3.6 GHz bench clock (`signoff/gabrix_core.toml`) | phase_error_deg |
+
+Two sweeps run outside CI and their results are kept in
+`doc/design_notes.rst`. `make crossings` runs the bias_release, ring_sweep,
+restorer and core benches at corners that the specification's ranges allow
+but the locked table does not hold (slow silicon cold at 1.32 V, fast
+silicon hot at 1.08 V, passives against transistors, and skewed sf and fs
+process). `make startup-mismatch` runs the startup bench over 20 mismatch
+samples at tt and over eight pd release times across one ring period.
 
 The phase-noise figure is an estimate from .noise, because ngspice has no
 periodic noise analysis. It takes the starving devices' current noise at the
@@ -141,9 +162,29 @@ operating point, turns it into frequency noise through the ring's own df/dI,
 and divides by four for the LO. The white noise that each inverter injects
 during its own transition is left out.
 
-## 5. Status
+## 5. Layout
 
-This release is a first cut on transistors at the typical corner. What is not
+The core (clock buffer, register, drivers and taps) is drawn by one Magic Tcl
+script, `layout/gabrix_core.tcl`, from the kit's device generators. Each
+quadrant holds a flop, a driver and the tap-gate half of its phase, and the
+four quadrants are copies rotated by 90 degrees about the clock buffer, so
+every flop-to-flop wire, clock arm and driver wire is an exact copy. The
+picture below is made by `make layout-png` from the GDS of `make layout`.
+
+![Layout of the register core](doc/gabrix_core_layout.png)
+
+This first cut passes the kit's DRC with no error and matches a copy of the
+schematic without its estimated wire loads. Its wiring is far heavier than the
+estimates (64 and 68 fF on the register clocks, 38 fF on each q net, against
+8 and 4 fF), so the extracted core fails the core's own phase row at tt and
+the slow corners, and the generator's configuration still simulates the
+schematic core. The schematic keeps its estimated wire loads until then,
+which LVS refuses as undrawable elements.
+
+## 6. Status
+
+This release runs on transistors at tt and at the fast corners. What is not
 met or not built yet is listed in `signoff/pending`. The design review is in
-`doc/design_review.rst` and the design failures met so far, with their cause
-and fix, are in `doc/design_notes.rst`.
+`doc/design_review.rst`, the design failures met so far, with their cause
+and fix, are in `doc/design_notes.rst`, and the three recorded attempts at
+the slow-corner trim reach are in `doc/attempts/`.
