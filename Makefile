@@ -38,9 +38,20 @@ CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives
 SKEWED    := sf_typ,fs_typ,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high
 RELEASES  := 100.000,100.035,100.070,100.105,100.140,100.175,100.210,100.245
 
+# The core runs from a bench clock 1.15 times the top ring frequency: 3.6 GHz
+# where the trim reaches it, the top code where slow or skewed silicon meets
+# the low supply (trim at those crossings).
+REACHED   := ss_cold_high,ff_hot_low,ff_cold_slow_passives,sf_typ,fs_typ,sf_cold_high,fs_cold_high
+
 crossings:
-	signoff sim sweeps/crossings.toml bias_release ring_sweep restorer core \
-	    --corner $(CROSSINGS),$(SKEWED) --out build/crossings
+	signoff sim sweeps/crossings.toml bias_release ring_sweep restorer \
+	    --corner $(CROSSINGS),$(SKEWED) --out build/crossings -j 2
+	signoff sim sweeps/crossings.toml core --corner $(REACHED) \
+	    --at clock_ghz=4.14 --out build/crossings_core_reached -j 2
+	signoff sim sweeps/crossings.toml core --corner ss_hot_fast_passives \
+	    --at clock_ghz=3.22 --out build/crossings_core_slow
+	signoff sim sweeps/crossings.toml core --corner sf_hot_low,fs_hot_low \
+	    --at clock_ghz=3.8 --out build/crossings_core_skewed -j 2
 
 startup-mismatch:
 	signoff sim sweeps/startup_mismatch.toml startup --corner tt --samples 20 \

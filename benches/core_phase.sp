@@ -40,7 +40,7 @@ Xloads    lo_i lo_q lo_ib lo_qb tap_i tap_q pd vdd_bench 0 gabrix_loads
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 save v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i)
 run
 wrdata lo.dat v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i)

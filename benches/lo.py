@@ -25,7 +25,7 @@ save v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i)
 run
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 wrdata lo.dat v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i)
 .endc
 """

@@ -41,7 +41,7 @@ Xloads    lo_i lo_q lo_ib lo_qb tap_i tap_q pd vdd_bench 0 gabrix_loads
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 save v(vdd) v(pd) v(xcore.clk_reg) v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i)
 tran 5p 40n uic
 

@@ -29,7 +29,7 @@ save v(pd) v(xdut.clk) v(xdut.xwake.enable) v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(
 run
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 wrdata startup.dat v(pd) v(xdut.clk) v(xdut.xwake.enable) v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i)
 .endc
 .end

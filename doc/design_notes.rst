@@ -429,8 +429,20 @@ LO edges and fall-to-rise gap
    least 8.3 ps wherever the register runs, with lo_i rise and fall of 57.7
    and 48.7 ps at tt (core, 3.6 GHz).
 
-Generator loses the token at the slow corners, open
-   The whole generator at ss_hot runs no LO cycle, and at ss_cold it runs a
+Gate enable late at ss_hot
+   The retiming flops and the latch of the clock gate took clk-to-q after
+   the rising edge and then the latch delay after the fall, so at ss_hot the
+   enable had settled only 17 ps before the rising edge that it opened
+   (core, ss_hot, 3.22 GHz). Both retiming flops now take the falling edge
+   of clk and the second one drives the gate. Its slave is the gate's latch,
+   and its input settled a whole period earlier, so the enable changes
+   43 ps after clk falls and has settled 72 ps before the next rise (same
+   run). The whole generator at ss_hot then starts in 34.1 ns at code 26
+   (startup, ss_hot) and runs 25 of 25 LO cycles at code 31 with a duty of
+   23.6 to 23.7% (lo, ss_hot).
+
+Generator loses the token at the slow corners
+   The whole generator at ss_hot ran no LO cycle, and at ss_cold it runs a
    few and then stops (lo, ss_hot and ss_cold, trim code 31). A probe of the
    startup bench at ss_hot and code 31 shows why. The enable rises 52 ps
    before a rising clk edge, inside clk low as planned but so late that the
@@ -443,18 +455,57 @@ Generator loses the token at the slow corners, open
    change the enable early in clk low, and make both clock buffer branches
    answer a short pulse alike.
 
-Phase spread over mismatch, open
+Clock buffer widened the duty error at ss_cold
+   At ss_cold and the top code the whole generator ran nine LO cycles and
+   then lost the token (lo, ss_cold, code 31). A probe of the same deck
+   showed the restorer's clk duty wandering between 44.6 and 51.4% and
+   clk_reg high for only 30% of the period where clk was at 43%, while
+   clkb_reg followed clk. A deck of the wake block and core from a 43% bench
+   clock at 2.69 GHz gave the duty at every node of the clock buffer: the
+   pass gate's output rose slowly, because its pmos was only 1.5 times its
+   nmos, and the next inverter turned that into 7 points of duty. The pass
+   gate is now 0.9/2.7 um and the split inverter's nmos 1.8 um. With the
+   same 43% clock clk_reg is high for 43.3% of the period (was 30%), and
+   from a 50% clock the crossing skew of clk_reg and clkb_reg is within
+   1.6 ps at tt, ss_hot, ff_cold and ff_hot (scratch clock buffer decks).
+
+Phase spread over mismatch
    Twenty mismatch samples of the core bench at tt and 3.6 GHz gave a one
    sigma of 1.55 degrees and a worst sample of 4.02 degrees (core, tt, 20
-   samples, scratch configuration). A register and driver deck gave 0.89
-   degree over 16 samples, and wider driver stages, Q buffers, transmission
-   gates or keepers moved it only between 0.79 and 0.98 degree. The kit
-   varies gate length by about 2 nm per device, about 1.5% at 0.13 um
-   whatever the width, so each stage's delay scatters in proportion to the
-   stage delay. A shorter flop-to-LO path is needed, not wider devices. The
-   phase bench (restorer, wake block and core) gives a worst sample of 2.65
-   degrees and one sigma of 1.10 degrees over its 20 samples at tt, against
-   3.01 and 0.82 in the first build (phase, tt, 20 samples, sign-off run).
+   samples, scratch configuration), and the phase bench gave 2.69 and 1.17
+   degrees before this change (phase, tt, 20 samples, scratch run; one
+   sample gave no value, see the note on the waveform files). The kit draws
+   its mismatch once per device, whatever its fingers: 2 nm of gate length
+   and 4 nm of width, a threshold of 3.9 mV (NMOS) or 2.2 mV (PMOS) over
+   the square root of the gate area in um2, and a small mobility term. A
+   PMOS at 0.13 um loses 2.4% of its current for 2 nm of length, an NMOS only
+   0.2 to 0.3%. Nudging one device at a time by one sigma (register and
+   driver deck, tt) showed that the deliberately weak stages of the rising
+   path carried most of the spread: the driver's first NMOS (1.68 ps), the
+   pull-up's gate driver NMOS (1.55 ps), the second stage PMOS (1.48 ps),
+   the output PMOS (1.07 ps) and the flop's Q pull-up (0.85 ps). Those
+   stages had set the fall-to-rise lead by being slow. The rising path's
+   NMOS are now wide, its PMOS are split into equal separate devices (six,
+   four and four), and the lead comes from a faster falling path instead.
+   The phase bench gives a worst sample of 1.32 degrees and one sigma of
+   0.518 degree (phase, tt, 20 samples, scratch run), with the pull-up gate
+   driver NMOS at 3.2 um; it is now 2.9 um for a wider gap (next note).
+
+Gap reversed by the first matching cut
+   Widening the rising path alone gave a gap of -48 ps and a duty of 29.4%
+   (register and driver deck, tt), because the old lead came from those
+   weak stages. The falling path was then made faster (flop Q pull-down
+   3.4 um, driver stages of 2.4, 3.0 and 7.5 um). With the pull-up gate
+   driver NMOS at 3.2 um the gap was 9.1 ps at tt and 6.32 ps at ff_cold
+   (core), under the 7 ps that the review asks for, so that NMOS is now
+   2.9 um.
+
+Token lost at ss_hot with a weak Q pull-up
+   With the flop's pull-up as four devices of 0.6 um, the register at ss_hot
+   and 3.22 GHz kept the token for only one cycle of eleven with its clock
+   already running (core, ss_hot, scratch deck). Q rose too slowly, and the
+   slave keeper, which is fed from q and turns on at the clk fall, restored
+   the old state. Four devices of 0.9 um keep it (11 of 11).
 
 Core power over budget, open
    The core draws 2.32 mW at tt and 3.6 GHz against 2.2 mW (core): clock
@@ -465,19 +516,48 @@ Core power over budget, open
 ---------------
 
 Extracted wiring far above the estimates, open
-   The first layout of the core (layout/gabrix_core.tcl) passes the kit's
-   DRC and matches a copy of the schematic without its estimated wire loads,
-   but its extracted register clocks carry 64 and 68 fF and each q net
-   38 fF, against 8 and 4 fF estimated. With one device per slot and channel
-   routing each flop is 36.6 by 22.4 um. At tt the extracted core lets the
-   token multiply until all four phases are high, at 3.0 GHz as well, so the
-   clocks overlap, and the phase row is met only at ff_cold (0.091 degree)
-   and ff_hot (0.109 degree) (core_phase on the extracted core). The first
-   cut had 213 fF on the clocks and 99 fF on the q nets. On the schematic,
-   70 fF on the clocks with 25 fF on q passes at tt and 3.6 GHz, and 70 fF
-   with 48 fF fails. A compact hand-drawn flop, or a clock buffer and Q stage
-   sized for about 70 and 40 fF, is needed before the core can drop its
-   estimated wire loads.
+   The first layout of the core passed the kit's DRC and matched a copy of
+   the schematic without its estimated wire loads, but its register clocks
+   carried 64 and 68 fF and each q net 38 fF, against 8 and 4 fF estimated,
+   with one device per slot and channel routing (36.6 by 22.4 um a flop).
+   The core now sits as a pinwheel around the clock buffer, with the flop on
+   the inner edge, its clock pins facing the buffer, and the driver and tap
+   gates outward. Devices are spaced by diffusion rather than by the PMOS
+   outline, a PMOS and the NMOS below it share one gate riser, and every
+   column stands over its terminals. The core is 14828 um2 (was 22819) and
+   extracts 33.9 and 35.4 fF on the clocks, 19.8 to 20.1 fF on the q nets
+   and 15.0 to 15.8 fF on the lo nets (pex of the drawn core, scratch
+   configuration). It passes DRC and matches the cap-free copy, and the
+   planted crossed clock arms fail that LVS ("nets wired differently:
+   clk_reg, clkb_reg"). With the register and driver of the first matching
+   cut, the extracted core runs at 3.6 GHz at ff_cold and ff_hot (core_phase
+   0.076 and 0.079 degree) and at tt only up to 3.3 GHz (0.118 degree),
+   because masterb falls only to about 0.4 V in the first cycle and the
+   keeper then loses the master. With the earlier register it ran at tt
+   (0.184 degree), and at ss_hot and ss_cold only up to 2.0 GHz (0.158 and
+   0.161 degree), under the 2.8 GHz that the ring gives there. The flop and
+   the clock buffer must be sized against about 35 fF of clock wire and
+   20 fF on q, or the flop drawn as a standard cell with the drains joined
+   between the rows, before the core can drop its estimated wire loads.
+
+Drains on the outer stripes
+   In the first layout every two-finger storage node sat on both outer
+   diffusions, about twice the junction that the ng=2 model assumes, and
+   with 45 fF on the clocks and 21 fF on q the core lost the token at tt
+   (core_phase, tt, extracted). The source is now drawn first.
+
+Coupling dominates the extracted capacitance
+   Shrinking the track and column pitch to 0.5 um cut the cell by 30% but
+   raised masterb from 14 to 17.6 fF, because the sidewall coupling between
+   parallel columns, tracks and risers grew. The pitches are 0.8 um for
+   tracks and 1.0 um for columns.
+
+Vias dropped from the GDS
+   Finger widths off the grid (3.25 um in two fingers) gave via boxes of
+   0.195 um, which Magic writes with no cut, so four output PMOS floated and
+   LVS failed. Via centres are snapped to the grid before sizing. A tie
+   stack also landed 0.38 um from the vss stack (V4.b) when the cells
+   shrank, and now uses the vss row.
 
 Quadrants rotated, not mirrored
    The four quadrants of flop, driver and tap-gate half are copies rotated by
@@ -513,3 +593,82 @@ Power-down operating point of the whole generator
    pin started at 0.6 V and pd released at 20 ns, the LO period was still
    1.6% long 7 ns after release at tt and start-up read 39 to 65 ns; with the
    settled pin it reads 25.3 ns at tt and 37.9 ns at ss_cold (startup).
+
+Restorer loop bench reads a clean clock
+   The restorer_loop bench drives the restorer from a clean 2.5 or 3.6 GHz
+   clock through a copy of the tap buffer. The ring's own tap at ss_cold and
+   the top code has much slower edges, which raise the duty loop's gain, and
+   there the loop oscillated with a period near 21 ns and the clk duty
+   between 40 and 54% (bias, ring and restorer at ss_cold, code 31, scratch
+   deck), although the bench gave 66 degrees of margin. The integrator's
+   gain was cut to a quarter (half the tail current, twice the capacitor).
+   The bench still reads the clean clock, so its margin is an upper bound
+   where the ring's edges are slow.
+
+2.7 Corner crossings
+--------------------
+
+Bias, ring and restorer at the crossings
+   The bias_release, ring_sweep and restorer benches were run once at the
+   ten crossings of sweeps/crossings.toml, with the restorer as it was
+   before the integrator change above (signoff sim of sweeps/crossings.toml,
+   30 runs, 6.5 minutes on two cores). All three blocks work at every
+   crossing. The restorer starts in 5.9 to 9.3 ns with a clk duty of 48.1 to
+   49.1% and a skew of at most 4.1 ps at code 16 (restorer). The bias
+   settles in 12.0 to 13.5 ns with a replica error within 1.02% at every
+   code (bias_release). The trim and restorer_loop benches were run there
+   too. The duty loop keeps 73.3 degrees or more by its bench (restorer_loop,
+   ss_cold_high) and the trim steps stay at 1.67% or less (trim). Where slow
+   or skewed silicon meets the low supply, the ring cannot be trimmed to
+   3.6 GHz: the top code gives 2.81 GHz at ss_hot_fast_passives, 3.35 GHz at
+   sf_hot_low and 3.30 GHz at fs_hot_low (trim), the reach limit of note
+   1.2. At the other crossings the trim reaches 3.6 GHz within 0.5%. The
+   starving devices leave saturation at every hot crossing at the low supply,
+   by up to 142 mV at ss_hot_fast_passives (bias_release), as at ss_hot. The
+   ring_sweep bench holds no kit passives, so its two passives crossings
+   repeat ss_hot and ff_cold. After the integrator change the restorer
+   bench was run again at the ten crossings: it starts in 5.9 to 9.3 ns with
+   a clk duty of 47.8 to 49.9% (restorer, build/crossings_restorer); the
+   restorer_loop bench was not run again there.
+
+Core at the crossings
+   The wake block and core ran every LO cycle from a bench clock at every
+   crossing (core): at 4.14 GHz, 1.15 times 3.6 GHz, where the trim reaches
+   3.6 GHz, at 3.22 GHz at ss_hot_fast_passives and at 3.8 GHz at
+   sf_hot_low and fs_hot_low. The fall-to-rise gap follows the skew of the
+   process, because the falling path that makes it is mostly NMOS: 18.1 ps
+   at fs_typ (duty 23.12% at 4.14 GHz) and 3.6 and 5.6 ps at sf_cold_high
+   and sf_typ, under the 7 ps that the review asks for, with no overlap.
+   At 900 MHz the fs_typ gap is a duty of about 23.4%. At fs_hot_low the
+   gap is 27.3 ps and the duty 22.40% at 3.8 GHz (core), about 22.75% at
+   the 3.30 GHz that the top code gives there, under the specification's
+   23%. sf_hot_low gives 9.0 ps and 24.14%. The miss at fs_hot_low is open
+   and listed: a lead that does not grow with slow PMOS needs a falling
+   path with the same mix of device types as the rising one.
+
+Front-end operating point at cold and high supply, open
+   The trim bench stopped at ss_cold_high (code 0) and hung at fs_cold_high
+   (code 15), because ngspice found no operating point for the enabled
+   restorer in the front-end decks. Without a clock the duty loop drives clk
+   and clkb to equal averages, which holds every inverter of the squaring
+   chain at its trip point, and at 1.32 V the loop gain there is very high.
+   The point exists, since a supply sweep from 1.08 V reaches it, and it
+   converges at once without the duty loop's injection resistor. The
+   front-end decks must start the restorer from a supply ramp, as the
+   startup bench does. The lo bench's code search uses the same decks.
+
+2.8 Start-up over mismatch and release time
+-------------------------------------------
+
+Start-up sweep
+   The startup bench ran over 20 fixed-seed mismatch samples at tt (make
+   startup-mismatch, build/startup_mismatch). Every sample started with the
+   right sequence, in 23.7 to 26.2 ns (one sigma 0.62 ns). The clk duty at
+   the gate's opening spread from 43.69 to 52.34%, so some samples open the
+   gate below the 45% that the project's own row asks at the nominal
+   sample; the register ran correctly in every one of them. Over the eight
+   pd release times from 100.000 to 100.245 ns (build/startup_release) the
+   start-up read 25.251 ns every time. The ring is clamped in power-down
+   and starts from the release edge itself, so the release time does not
+   move the ring's phase against it, and this part of the sweep cannot
+   find a bad release phase.

@@ -148,8 +148,12 @@ pending list in ``signoff/pending``.
      - With skewed process the clock lost its 50% duty, and a duty integrator
        wound up in power-down would open the gate at a bad duty.
      - serious
-     - A duty loop in the restorer, held at its mid-point in power-down.
-     - ``restorer`` bench (clk_duty_pct) at every corner and, by
+     - A duty loop in the restorer, held at its mid-point in power-down,
+       with its integrator gain set for the ring's slow tap at ss_cold and
+       the top code. The register clock buffer's pass gate passes both
+       edges equally, so that it does not widen a duty error.
+     - ``restorer`` bench (clk_duty_pct) at every corner, ``lo`` bench at
+       ss_cold (code 31) and, by
        ``make crossings``, at sf and fs; ``startup`` bench
        (gate_clk_duty_min_pct, gate_clk_duty_max_pct); rows of the project's
        own on both.
@@ -191,8 +195,10 @@ pending list in ``signoff/pending``.
    * - RV9
      - The worst of 20 phase samples was 3.01 degrees, one sigma 0.82.
      - serious
-     - Flop output stages, driver first stages and clock branches sized for
-       matching.
+     - The rising path's NMOS widened for threshold matching and its PMOS
+       split into equal separate devices, because the kit draws one gate
+       length error per device. The fall-to-rise lead now comes from a
+       faster falling path, not from weak rising stages.
      - ``phase`` bench over 20 samples (phase_error_mismatch).
    * - RV10
      - Ring, restorer and bias carried no wire loads.
@@ -203,8 +209,9 @@ pending list in ``signoff/pending``.
      - The ripple counter's last bit changed at an uncontrolled phase, so the
        enable could cut the first register clock pulse short.
      - serious
-     - The terminal count is retimed so that the enable changes only while
-       clk is low.
+     - The terminal count is retimed by two flops on the falling clk edge,
+       so that the enable changes one clock-to-q after clk falls and has
+       settled well before the next rising edge.
      - ``startup`` bench at every corner and ``make startup-mismatch``
        (20 mismatch samples and eight pd release times across one ring
        period).

@@ -15,10 +15,10 @@ snap internal
 # ---------------------------------------------------------------------------
 set finger_pitch  0.51
 set wire          0.22
-set track_pitch   0.60
-set column_pitch  0.80
+set track_pitch   0.80
+set column_pitch  1.00
 set device_gap    0.40
-set channel_gap   0.80
+set channel_gap   0.45
 
 # ---------------------------------------------------------------------------
 # Drawing helpers
@@ -32,15 +32,24 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# a via of 0.2 um; its centre goes on the grid first, since a box that
+# rounds to 0.195 um gets no cut in the GDS
 proc cut {layer x y} {
+    set x [snap $x]
+    set y [snap $y]
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# vertical wire of one metal, ends given as via centres
+# vertical wire of one metal, ends given as via centres; a short one grows
+# at its first end to the minimum metal area
 proc riser {layer x y1 y2} {
     global wire
     set low  [expr {min($y1, $y2) - 0.15}]
     set high [expr {max($y1, $y2) + 0.15}]
+    set short [expr {0.7 - ($high - $low)}]
+    if {$short > 0} {
+        if {$y1 < $y2} { set low [expr {$low - $short}] } else { set high [expr {$high + $short}] }
+    }
     rect $layer [expr {$x - $wire / 2}] $low [expr {$x + $wire / 2}] $high
 }
 
@@ -105,20 +114,56 @@ proc device {type name width fingers drain gate source x y} {
     }
     cut via1 $centre $gate_y
 
-    # source and drain stripes, drain first; the outer two reach into the
-    # gap beside the device for metal1 area
-    set outer_left  [expr {[lindex $bounds 0] - 0.11}]
-    set outer_right [expr {[lindex $bounds 2] + 0.11}]
+    # source and drain stripes, source first, each leaving from its end
+    # nearest the channel. With an even finger count the
+    # drain then gets the inner stripes, the smaller junction that the
+    # models assume for it, which keeps the flop's storage nodes light. The
+    # outer two stripes reach into the gap beside the device for metal1 area.
+    set body [expr {$fingers * $finger_pitch + 0.36}]
+    set reach [expr {max(0, $finger / 2 - 0.17)}]
+    set via_y [expr {$type eq "n" ? $middle - $reach : $middle + $reach}]
+    set outer_left  [expr {$centre - $body / 2 - 0.11}]
+    set outer_right [expr {$centre + $body / 2 + 0.11}]
     for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
         set stripe_x [expr {$centre + ($stripe - $fingers / 2.0) * $finger_pitch}]
-        set net [expr {$stripe % 2 == 0 ? $drain : $source}]
+        set net [expr {$stripe % 2 == 0 ? $source : $drain}]
         set left  [expr {$stripe == 0 ? $outer_left : $stripe_x - 0.15}]
         set right [expr {$stripe == $fingers ? $outer_right : $stripe_x + 0.15}]
-        rect metal1 $left [expr {$middle - 0.105}] $right [expr {$middle + 0.105}]
-        cut via1 $stripe_x $middle
-        lappend exits [list $side $net $stripe_x $middle]
+        rect metal1 $left [expr {$via_y - 0.105}] $right [expr {$via_y + 0.105}]
+        cut via1 $stripe_x $via_y
+        lappend exits [list $side $net $stripe_x $via_y]
     }
     return $bounds
+}
+
+# One row of devices, nmos or pmos, in the leaf's slots. Returns the top of
+# the row and the x of each gate riser; a slot may be empty (-) on one side.
+# A pmos that shares its gate with the
+# nmos of its slot drops straight onto the nmos gate track, on the line of
+# the nmos riser.
+proc device_row {type devices slots row_y {partners {}} {risers {}}} {
+    global exits
+    upvar 1 size size
+    set top 0
+    set gate_x {}
+    foreach device $devices slot $slots partner $partners riser_x $risers {
+        if {$device eq "-"} {
+            lappend gate_x {}
+            continue
+        }
+        lassign $device name drain gate source
+        lassign $size($name) width fingers
+        set left [lindex $slot [expr {$type eq "n" ? 0 : 2}]]
+        set first [llength $exits]
+        set bounds [device $type $name $width $fingers $drain $gate $source \
+                        [snap $left] [snap $row_y]]
+        set top [expr {max($top, [lindex $bounds 3])}]
+        lappend gate_x [lindex $exits $first 2]
+        if {$partner ne "" && $gate eq [lindex $partner 2]} {
+            lset exits $first [list gate_n $gate $riser_x [lindex $exits $first 3]]
+        }
+    }
+    return [list $top $gate_x]
 }
 
 # ---------------------------------------------------------------------------
@@ -139,9 +184,11 @@ proc schematic_sizes {file} {
     return $sizes
 }
 
-# width of a device, found once in a scratch cell
+# Outline of a device, found once in a scratch cell, and the width of its
+# diffusion. A pmos outline carries its own nwell margin, which may overlap
+# the next device, so devices are spaced by their diffusion.
 proc footprint {type width fingers} {
-    global footprints
+    global footprints finger_pitch
     set key $type/$width/$fingers
     if {![info exists footprints($key)]} {
         set model [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
@@ -152,9 +199,20 @@ proc footprint {type width fingers} {
         select cell probe
         lassign [box values] x1 y1 x2 y2
         delete
-        set footprints($key) [expr {$x2 - $x1}]
+        set footprints($key) [list [expr {$x2 - $x1}] [expr {$fingers * $finger_pitch + 0.36}]]
     }
     return $footprints($key)
+}
+
+# switching nets of the register path first, then the rest
+set fast_nets {clk clkb clk_reg clkb_reg master masterb slave q d in first second
+               inverted passed middle_b middle_t set_phase reset_phase}
+proc by_speed {a b} {
+    set rank_a [lsearch $::fast_nets [lindex $a 0]]
+    set rank_b [lsearch $::fast_nets [lindex $b 0]]
+    if {$rank_a < 0} { set rank_a 100 }
+    if {$rank_b < 0} { set rank_b 100 }
+    return [expr {$rank_a - $rank_b}]
 }
 
 # ---------------------------------------------------------------------------
@@ -163,13 +221,11 @@ proc footprint {type width fingers} {
 # An nmos row and a pmos row between four channels of metal3 tracks:
 # bottom (nmos source and drain), gate_n, gate_p and top (pmos source and
 # drain). Each nmos sits under its pmos partner. Nets whose spans do not
-# overlap share a track row, vss and vdd keep the outer rows. A net in more
-# than one channel gets a metal4 column over the middle of its terminals.
-# Ports get columns in a group, right of the rows or after pair split, so
-# the core wires reach them anywhere. A port may end in /low or /high: its
-# column then stops at its last track instead of running to the far edge,
-# which keeps the clocks light.
-proc leaf {cell schematic port_list nmos pmos {split -1}} {
+# overlap share a track row, vss and vdd keep the outer rows. A port, or a
+# net in more than one channel, gets a metal4 column over the middle of its
+# terminals. A port may end in /low or /high: its column then runs from its
+# last track to that edge only, which keeps the clock and q columns short.
+proc leaf {cell schematic port_list nmos pmos} {
     global exits track_pitch column_pitch device_gap channel_gap wire root finger_pitch
     global leaf_width leaf_height leaf_column
     set ports {}
@@ -184,18 +240,15 @@ proc leaf {cell schematic port_list nmos pmos {split -1}} {
     # slots, each nmos under its pmos partner
     set slots {}
     set x 0.8
-    set pair 0
     foreach device_n $nmos device_p $pmos {
-        if {$pair == $split} {
-            set port_x [expr {$x + $channel_gap - $device_gap}]
-            set x [expr {$port_x + [llength $port_list] * $column_pitch + $channel_gap}]
-        }
-        incr pair
-        set slot_n [footprint n {*}$size([lindex $device_n 0])]
-        set slot_p [footprint p {*}$size([lindex $device_p 0])]
-        set slot [expr {max($slot_n, $slot_p)}]
-        lappend slots [list [expr {$x + ($slot - $slot_n) / 2}] $slot_n \
-                            [expr {$x + ($slot - $slot_p) / 2}] $slot_p]
+        lassign {0 0} outline_n body_n
+        lassign {0 0} outline_p body_p
+        if {$device_n ne "-"} { lassign [footprint n {*}$size([lindex $device_n 0])] outline_n body_n }
+        if {$device_p ne "-"} { lassign [footprint p {*}$size([lindex $device_p 0])] outline_p body_p }
+        set slot [expr {max($body_n, $body_p)}]
+        set middle [expr {$x + $slot / 2}]
+        lappend slots [list [expr {$middle - $outline_n / 2}] $outline_n \
+                            [expr {$middle - $outline_p / 2}] $outline_p]
         set x [expr {$x + $slot + $device_gap}]
     }
     set right [expr {$x - $device_gap}]
@@ -207,13 +260,16 @@ proc leaf {cell schematic port_list nmos pmos {split -1}} {
     foreach device_n $nmos device_p $pmos slot $slots {
         lassign $slot x_n width_n x_p width_p
         foreach device [list $device_n $device_p] type {n p} left [list $x_n $x_p] extent [list $width_n $width_p] {
+            if {$device eq "-"} { continue }
             lassign $device name drain gate source
             set fingers [lindex $size($name) 1]
             set centre [expr {$left + $extent / 2}]
             set side [expr {$type eq "n" ? "bottom" : "top"}]
-            lappend terminals [list gate_$type $gate $centre]
+            set channel [expr {$type eq "p" && $gate eq [lindex $device_n 2] ? "gate_n" : "gate_$type"}]
+            lappend terminals [list $channel $gate $centre]
             for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
-                set net [expr {$stripe % 2 == 0 ? $drain : $source}]
+                set net [expr {$stripe % 2 == 0 ? $source : $drain}]
+                if {"$side,$net" in {bottom,vss top,vdd}} { continue }
                 lappend terminals [list $side $net [expr {$centre + ($stripe - $fingers / 2.0) * $finger_pitch}]]
             }
         }
@@ -225,33 +281,26 @@ proc leaf {cell schematic port_list nmos pmos {split -1}} {
         set channels_of($net,$channel) 1
     }
 
-    # columns, ports first
-    set column_x [expr {$split < 0 ? $right + $channel_gap : $port_x}]
-    foreach net $ports {
-        set column($net) $column_x
-        set column_x [expr {$column_x + $column_pitch}]
-    }
+    # columns over the middle of their terminals, ports included; the supply
+    # columns stand at the left end, away from the switching nets
     set taken {}
     foreach net [lsort -unique [lmap terminal $terminals {lindex $terminal 1}]] {
-        if {[info exists column($net)]} { continue }
-        if {[llength [array names channels_of $net,*]] < 2} { continue }
+        if {$net ni $ports && [llength [array names channels_of $net,*]] < 2} { continue }
         set xs {}
         foreach name [array names along *,$net] { lappend xs {*}$along($name) }
         set slot [expr {round(([tcl::mathop::+ {*}$xs] / [llength $xs] - 0.25) / $column_pitch)}]
+        if {$net in {vdd vss}} { set slot 1 }
         for {set step 0} {$step < 400} {incr step} {
             set try [expr {$slot + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
-            set try_x [expr {$try * $column_pitch + 0.25}]
-            set clear 1
-            foreach port $ports {
-                if {abs($try_x - $column($port)) < $column_pitch} { set clear 0 }
-            }
-            if {$clear && $try ni $taken && $try_x > 0.5} { break }
+            if {$try ni $taken && $try * $column_pitch + 0.25 > 0.5} { break }
         }
         lappend taken $try
-        set column($net) $try_x
+        set column($net) [expr {$try * $column_pitch + 0.25}]
     }
+    set column_x [expr {([tcl::mathfunc::max {*}$taken] + 1) * $column_pitch + 0.25}]
 
-    # pack each channel: nets whose spans are apart share a row
+    # pack each channel: nets whose spans are apart share a row, and the
+    # switching nets of the forward path take the rows nearest the devices
     foreach channel {bottom gate_n gate_p top} {
         set spans {}
         foreach name [array names along $channel,*] {
@@ -265,15 +314,21 @@ proc leaf {cell schematic port_list nmos pmos {split -1}} {
             if {"$channel,$net" in {bottom,vss top,vdd}} { continue }
             lappend spans [list $net $low $high]
         }
-        set ends {}
-        foreach item [lsort -real -index 1 $spans] {
+        set taken {}
+        foreach item [lsort -command by_speed [lsort -real -index 1 $spans]] {
             lassign $item net low high
-            set row 0
-            while {$row < [llength $ends] && [lindex $ends $row] + 0.6 > $low} { incr row }
-            if {$row == [llength $ends]} { lappend ends $high } else { lset ends $row $high }
+            for {set row 0} {$row < 100} {incr row} {
+                set clear 1
+                foreach used [lsearch -all -inline -index 0 $taken $row] {
+                    lassign $used - used_low used_high
+                    if {$low < $used_high + 0.6 && $used_low < $high + 0.6} { set clear 0 }
+                }
+                if {$clear} { break }
+            }
+            lappend taken [list $row $low $high]
             set row_of($channel,$net) $row
         }
-        set rows($channel) [llength $ends]
+        set rows($channel) [expr {[tcl::mathfunc::max -1 {*}[lmap used $taken {lindex $used 0}]] + 1}]
     }
 
     # heights: bottom channel, nmos row, gate channels, pmos row, top channel
@@ -287,43 +342,31 @@ proc leaf {cell schematic port_list nmos pmos {split -1}} {
 
     # substrate tap under the nmos row
     set tap_y [expr {$row_n - 0.6}]
+    set rail(bottom,vss) $tap_y
     rect psubdiff 0.15 [expr {$tap_y - 0.18}] $right [expr {$tap_y + 0.18}]
     rect psubdiffcont 0.25 [expr {$tap_y - 0.08}] [expr {$right - 0.1}] [expr {$tap_y + 0.08}]
     rect metal1 0.15 [expr {$tap_y - 0.11}] $right [expr {$tap_y + 0.11}]
     cut via1 0.3 $tap_y
     lappend exits [list bottom vss 0.3 $tap_y]
 
-    set top_n 0
-    foreach device $nmos slot $slots {
-        lassign $device name drain gate source
-        lassign $size($name) width fingers
-        set bounds [device n $name $width $fingers $drain $gate $source \
-                        [snap [lindex $slot 0]] [snap $row_n]]
-        set top_n [expr {max($top_n, [lindex $bounds 3])}]
-    }
+    lassign [device_row n $nmos $slots $row_n] top_n gate_n_x
 
     set gate_n_low [expr {$top_n + $channel_gap}]
     foreach name [array names row_of gate_n,*] {
         set track($name) [expr {$gate_n_low + $row_of($name) * $track_pitch}]
     }
-    set gate_p_low [expr {$gate_n_low + $rows(gate_n) * $track_pitch}]
+    set gate_p_low [expr {$gate_n_low + $rows(gate_n) * $track_pitch + 0.1}]
     set gate_p_high [expr {$gate_p_low + max(0, $rows(gate_p) - 1) * $track_pitch}]
     foreach name [array names row_of gate_p,*] {
         set track($name) [expr {$gate_p_high - $row_of($name) * $track_pitch}]
     }
     set row_p [expr {$gate_p_high + $channel_gap}]
 
-    set top_p 0
-    foreach device $pmos slot $slots {
-        lassign $device name drain gate source
-        lassign $size($name) width fingers
-        set bounds [device p $name $width $fingers $drain $gate $source \
-                        [snap [lindex $slot 2]] [snap $row_p]]
-        set top_p [expr {max($top_p, [lindex $bounds 3])}]
-    }
+    lassign [device_row p $pmos $slots $row_p $nmos $gate_n_x] top_p
 
     # well tap over the pmos row, one well for the row
     set tap_y [expr {$top_p + 0.6}]
+    set rail(top,vdd) $tap_y
     rect nwell -0.15 $row_p [expr {$right + 0.3}] [expr {$tap_y + 0.5}]
     rect nsubdiff 0.15 [expr {$tap_y - 0.18}] $right [expr {$tap_y + 0.18}]
     rect nsubdiffcont 0.25 [expr {$tap_y - 0.08}] [expr {$right - 0.1}] [expr {$tap_y + 0.08}]
@@ -338,9 +381,15 @@ proc leaf {cell schematic port_list nmos pmos {split -1}} {
     set track(top,vdd) [expr {$top_low + $rows(top) * $track_pitch}]
     set height [expr {$track(top,vdd) + 0.6}]
 
-    # exits to their tracks
+    # exits to their tracks; supply stripes drop onto the tap strip beside
+    # their row instead of crossing the channel
     foreach exit $exits {
         lassign $exit channel net exit_x exit_y
+        if {[info exists rail($channel,$net)] && abs($exit_y - $rail($channel,$net)) > 0.01} {
+            riser metal2 $exit_x $exit_y $rail($channel,$net)
+            cut via1 $exit_x $rail($channel,$net)
+            continue
+        }
         set track_y $track($channel,$net)
         riser metal2 $exit_x $exit_y $track_y
         cut via2 $exit_x $track_y
@@ -380,21 +429,39 @@ proc leaf {cell schematic port_list nmos pmos {split -1}} {
 # ---------------------------------------------------------------------------
 # Leaf cells (device, drain, gate, source)
 # ---------------------------------------------------------------------------
+# The split pull-ups of the driver and of the flop's Q buffer stay separate
+# devices, each with its own mismatch draw, so they fill pmos-only slots.
 leaf gabrix_driver gabrix_driver {in/low out vdd vss} {
     {MN1  first  in     vss}
     {MN2  second first  vss}
+    -
+    -
+    -
+    -
+    -
     {MN3N gate_n second vss}
     {MN3P gate_p second vss}
     {MN4  out    gate_n vss}
+    -
+    -
+    -
 } {
     {MP1  first  in     vdd}
-    {MP2  second first  vdd}
+    {MP2A second first  vdd}
+    {MP2B second first  vdd}
+    {MP2C second first  vdd}
+    {MP2D second first  vdd}
+    {MP2E second first  vdd}
+    {MP2F second first  vdd}
     {MP3N gate_n second vdd}
     {MP3P gate_p second vdd}
-    {MP4  out    gate_p vdd}
+    {MP4A out    gate_p vdd}
+    {MP4B out    gate_p vdd}
+    {MP4C out    gate_p vdd}
+    {MP4D out    gate_p vdd}
 }
 
-leaf gabrix_clock_buffer gabrix_clock_buffer {clk_reg/high clk_gated clkb_reg/high vdd vss} {
+leaf gabrix_clock_buffer gabrix_clock_buffer {clk_reg clk_gated clkb_reg/low vdd vss} {
     {MNA  inverted  clk_gated vss}
     {MNB  clk_gated vdd       passed}
     {MNC  middle_b  inverted  vss}
@@ -410,11 +477,11 @@ leaf gabrix_clock_buffer gabrix_clock_buffer {clk_reg/high clk_gated clkb_reg/hi
     {MPF  clk_reg   middle_t  vdd}
 }
 
-# The clocked pairs and the output pair stand next to the port group, so
-# the clock and q tracks stay short.
+# The four clocked pairs stand together between the master inverter and
+# the Q buffer, so master, masterb, slave and both clocks stay within a few
+# slots. The set and reset logic fills the two ends.
 leaf gabrix_flop gabrix_flop {d/low clk/low set/high clkb/low reset/high q/low vdd vss} {
     {MNS   setb    set     vss}
-    {MNR   resetb  reset   vss}
     {MNFM4 mfn2    setb    vss}
     {MNFM3 mfn1    reset   mfn2}
     {MNFM2 mfn1    masterb mfn2}
@@ -424,12 +491,15 @@ leaf gabrix_flop gabrix_flop {d/low clk/low set/high clkb/low reset/high q/low v
     {MNTS  slave   clk     masterb}
     {MNFS1 slave   clkb    sfn1}
     {MNQ   q       slave   vss}
+    -
+    -
+    -
     {MNFS2 sfn1    q       sfn2}
     {MNFS3 sfn1    set     sfn2}
     {MNFS4 sfn2    resetb  vss}
+    {MNR   resetb  reset   vss}
 } {
     {MPS   setb    set     vdd}
-    {MPR   resetb  reset   vdd}
     {MPFM4 mfp1    setb    vdd}
     {MPFM3 mfp2    reset   vdd}
     {MPFM2 mfp1    masterb mfp2}
@@ -438,11 +508,15 @@ leaf gabrix_flop gabrix_flop {d/low clk/low set/high clkb/low reset/high q/low v
     {MPFM1 master  clkb    mfp1}
     {MPTS  slave   clkb    masterb}
     {MPFS1 slave   clk     sfp1}
-    {MPQ   q       slave   vdd}
+    {MPQA  q       slave   vdd}
+    {MPQB  q       slave   vdd}
+    {MPQC  q       slave   vdd}
+    {MPQD  q       slave   vdd}
     {MPFS2 sfp1    q       sfp2}
     {MPFS3 sfp2    set     vdd}
     {MPFS4 sfp1    resetb  vdd}
-} 8
+    {MPR   resetb  reset   vdd}
+}
 
 # The two halves of gabrix_tap_gates are drawn apart, so that each half
 # sits beside the driver of its own phase and every phase sees the same
@@ -567,55 +641,57 @@ proc top_label {name layer x y} {
     port_label $name $layer $x $y
 }
 
+
 # ---------------------------------------------------------------------------
 # Core floorplan
 # ---------------------------------------------------------------------------
-# Each quadrant holds, from the outer corner inwards, the tap gate half of
-# its phase, a driver and a flop, in a row of height block. The quadrants are
-# turned about a square hole of half side hole, which holds the clock
-# buffer below and left of the centre and the two clock hubs at the centre.
+# The quadrants are turned about a square hole of half side hole, so they
+# form a pinwheel. In the I quadrant the flop sits on the top edge of the
+# hole with its clock pins facing down, and the driver and the tap gate
+# half follow it to the right. The I flop's q leaves at its right end,
+# next to the driver input and to the d pin of the Q flop, which starts
+# just below. The clock buffer sits in the upper right part of the hole,
+# clear of every clock arm.
 foreach cell [array names leaf_width] {
     load $cell
     select top cell
     set leaf_box($cell) [box values]
 }
 proc column {cell net} { return $::leaf_column($cell,$net) }
+proc at {cell x net} { return [expr {$x + [column $cell $net]}] }
 
-set margin  1.0
-set block   [expr {$leaf_height(gabrix_flop) + 2 * $margin}]
-set length  [expr {4 * $margin + $leaf_width(gabrix_driver) \
-                   + $leaf_width(gabrix_tap_gates_set) + $leaf_width(gabrix_flop)}]
-set hole    [expr {max(ceil(($length - $block) / 2), \
-                       ceil($leaf_height(gabrix_clock_buffer) + 8.0), \
-                       ceil($leaf_width(gabrix_clock_buffer) + 6.0))}]
-set outer   [expr {$hole + $block}]
-set row_y   [expr {$hole + $margin}]
+set gap       0.8
+set buffer_x  3.0
+set buffer_y  0.5
+set hole      [expr {max(ceil($leaf_width(gabrix_clock_buffer) + $buffer_x + 3.0), \
+                         ceil($leaf_height(gabrix_clock_buffer) + $buffer_y + 0.6), \
+                         ceil($leaf_width(gabrix_flop) / 2.0))}]
+set row_y     [expr {$hole + 0.3}]
+set flop_x    [expr {-$hole + 0.3}]
+set driver_x  [expr {$flop_x + $leaf_width(gabrix_flop) + $gap}]
+set gates_x   [expr {$driver_x + $leaf_width(gabrix_driver) + $gap}]
+set row_end   [expr {$gates_x + max($leaf_width(gabrix_tap_gates_set), \
+                                    $leaf_width(gabrix_tap_gates_reset))}]
+set band      [expr {max($leaf_height(gabrix_flop), $leaf_height(gabrix_driver), \
+                         $leaf_height(gabrix_tap_gates_set), \
+                         $leaf_height(gabrix_tap_gates_reset))}]
 
-set set_x    [expr {-$outer + $margin}]
-set pin_x    [expr {$set_x + [column gabrix_tap_gates_set set_phase]}]
-set reset_x  [expr {$pin_x - [column gabrix_tap_gates_reset reset_phase]}]
-set driver_x [expr {$set_x + $leaf_width(gabrix_tap_gates_set) + $margin}]
-set flop_x   [expr {$hole - $margin - $leaf_width(gabrix_flop)}]
-
-set ring_pd  [expr {$outer + 1.0}]
-set ring_vdd [expr {$outer + 3.5}]
-set ring_vss [expr {$outer + 7.0}]
-set port_end [expr {$outer + 11.0}]
-
-set buffer_x [expr {-4.0 - $leaf_width(gabrix_clock_buffer)}]
-set buffer_y [expr {-3.5 - $leaf_height(gabrix_clock_buffer)}]
+set ring_pd   [expr {ceil(max($row_end + 4.0, $row_y + $band + 2.0))}]
+set ring_vdd  [expr {$ring_pd + 2.5}]
+set ring_vss  [expr {$ring_pd + 6.0}]
+set port_end  [expr {$ring_pd + 10.0}]
 
 # rows of the quadrant wires, above the row bottom
-set phase_y  [expr {$row_y + 2.0}]
-set q_y      [expr {$row_y + 3.5}]
-set vdd_y    [expr {$row_y + 5.0}]
-set exit_y   [expr {$row_y + 8.0}]
-set vss_y    [expr {$row_y + 11.0}]
-set hold_y   [expr {$row_y + 13.0}]
-set tie_y    [expr {$row_y + $leaf_height(gabrix_flop) - 1.0}]
-set lo_y     [expr {$row_y + $leaf_height(gabrix_driver) - 0.8}]
+set q_y       [expr {$row_y + 0.9}]
+set phase_y   [expr {$row_y + 2.2}]
+set vdd_y     [expr {$row_y + 4.5}]
+set exit_y    [expr {$row_y + 7.0}]
+set vss_y     [expr {$row_y + 10.0}]
+set tie_y     [expr {$row_y + $leaf_height(gabrix_flop) - 1.0}]
 
-proc at {cell x net} { return [expr {$x + [column $cell $net]}] }
+# clock arms turn under the flop row, clkb above clk
+set clk_run   [expr {$row_y - 2.5}]
+set clkb_run  [expr {$row_y - 1.2}]
 
 # ---------------------------------------------------------------------------
 # Quadrants
@@ -625,33 +701,34 @@ select top cell
 
 set phases {i q ib qb}
 for {set turns 0} {$turns < 4} {incr turns} {
-    set phase [lindex $phases $turns]
-    set half  [expr {$turns < 2 ? "gabrix_tap_gates_set" : "gabrix_tap_gates_reset"}]
-    set half_x [expr {$turns < 2 ? $set_x : $reset_x}]
+    set phase  [lindex $phases $turns]
+    set half   [expr {$turns < 2 ? "gabrix_tap_gates_set" : "gabrix_tap_gates_reset"}]
+    set input  [expr {$turns < 2 ? "set_phase" : "reset_phase"}]
+    set output [expr {$turns < 2 ? "set" : "reset"}]
+    place gabrix_flop   xflop_$phase   $turns $flop_x   $row_y
     place gabrix_driver xdriver_$phase $turns $driver_x $row_y
-    place $half          xgates_$phase  $turns $half_x   $row_y
-    place gabrix_flop    xflop_$phase   $turns $flop_x   $row_y
+    place $half         xgates_$phase  $turns $gates_x  $row_y
 
-    set d     [at gabrix_flop $flop_x d]
-    set q     [at gabrix_flop $flop_x q]
-    set in    [at gabrix_driver $driver_x in]
-    set out   [at gabrix_driver $driver_x out]
+    set d   [at gabrix_flop $flop_x d]
+    set q   [at gabrix_flop $flop_x q]
+    set in  [at gabrix_driver $driver_x in]
+    set out [at gabrix_driver $driver_x out]
 
-    # flop to driver and to the next flop
-    path metal5 $turns [list $q $q_y $in $q_y]
-    stack $turns $q $q_y metal5
+    # q to the driver and down onto the next flop's d, which runs
+    # horizontally at y = -d in this frame
+    set drop [expr {$row_y + 0.9}]
+    path metal5 $turns [list $q $q_y [expr {max($drop, $in)}] $q_y]
+    path metal5 $turns [list $drop $q_y $drop [expr {-$d}]]
+    stack $turns $q  $q_y metal5
     stack $turns $in $q_y metal5
-    set corner [expr {$row_y + 0.35}]
-    path metal5 $turns [list $q $corner $corner $corner $corner [expr {-$d}]]
-    stack $turns $q $corner metal5
-    stack $turns $corner [expr {-$d}] metal5
+    stack $turns $drop [expr {-$d}] metal5
 
     # phase to its tap gate and out to the port
-    path metal5 $turns [list $out $phase_y $pin_x $phase_y]
+    set gate_in [at $half $gates_x $input]
+    path metal5 $turns [list $out $phase_y $gate_in $phase_y]
     stack $turns $out $phase_y metal5
-    stack $turns $pin_x $phase_y metal5
-    path metal5 $turns [list $out $lo_y $out $port_end]
-    stack $turns $out $lo_y metal5
+    stack $turns $gate_in $phase_y metal5
+    path metal5 $turns [list $out $phase_y $out $port_end]
     lassign [turn $turns $out $port_end] label_x label_y
     box [snap [expr {$label_x - 0.1}]]um [snap [expr {$label_y - 0.1}]]um \
         [snap [expr {$label_x + 0.1}]]um [snap [expr {$label_y + 0.1}]]um
@@ -659,11 +736,11 @@ for {set turns 0} {$turns < 4} {incr turns} {
     port make
 
     # tap gate output leaves through the outer end of the row
-    set gate_out [at $half $half_x [expr {$turns < 2 ? "set" : "reset"}]]
-    path metal5 $turns [list $gate_out $exit_y [expr {-$outer - 2.0}] $exit_y]
+    set gate_out [at $half $gates_x $output]
+    path metal5 $turns [list $gate_out $exit_y [expr {$row_end + 2.0}] $exit_y]
     stack $turns $gate_out $exit_y metal5
 
-    # set and reset: pd to the pd ring, the other to vss
+    # set and reset: pd up to the pd ring, the other to vss
     set pd_pin  [expr {$turns == 0 ? "set" : "reset"}]
     set vss_pin [expr {$turns == 0 ? "reset" : "set"}]
     set pd_x [at gabrix_flop $flop_x $pd_pin]
@@ -675,27 +752,24 @@ for {set turns 0} {$turns < 4} {incr turns} {
     stack $turns $tie_x $tie_y metal5
     stack $turns $flop_vss $tie_y metal5
     if {$phase eq "ib"} {
-        set hold_x [at $half $half_x hold]
-        set half_vss [at $half $half_x vss]
-        path metal5 $turns [list $hold_x $hold_y $half_vss $hold_y]
-        stack $turns $hold_x $hold_y metal5
-        stack $turns $half_vss $hold_y metal5
+        set hold_x [at $half $gates_x hold]
+        set half_vss [at $half $gates_x vss]
+        path metal5 $turns [list $hold_x $vss_y $half_vss $vss_y]
+        stack $turns $hold_x $vss_y metal5
     }
     if {$phase eq "qb"} {
-        set hold_x [at $half $half_x hold]
+        set hold_x [at $half $gates_x hold]
         turned_rect metal4 $turns [expr {$hold_x - 0.11}] \
             [expr {$row_y + $leaf_height(gabrix_tap_gates_reset) - 0.2}] \
             [expr {$hold_x + 0.11}] [expr {$ring_pd + 0.15}]
     }
 
     # supplies, vdd on TopMetal1 and vss on TopMetal2, out to the rings
-    set vdd_right [at gabrix_flop $flop_x vdd]
-    set vss_right [at gabrix_flop $flop_x vss]
-    turned_rect metal6 $turns [expr {-$ring_vdd}] [expr {$vdd_y - 0.82}] \
-                              [expr {$vdd_right + 0.82}] [expr {$vdd_y + 0.82}]
-    turned_rect metal7 $turns [expr {-$ring_vss}] [expr {$vss_y - 1.2}] \
-                              [expr {$vss_right + 1.2}] [expr {$vss_y + 1.2}]
-    foreach {cell x} [list gabrix_driver $driver_x $half $half_x gabrix_flop $flop_x] {
+    turned_rect metal6 $turns [expr {$flop_x - 1.0}] [expr {$vdd_y - 0.82}] \
+                              [expr {$ring_vdd + 1.0}] [expr {$vdd_y + 0.82}]
+    turned_rect metal7 $turns [expr {$flop_x - 1.2}] [expr {$vss_y - 1.2}] \
+                              [expr {$ring_vss + 1.2}] [expr {$vss_y + 1.2}]
+    foreach {cell x} [list gabrix_flop $flop_x gabrix_driver $driver_x $half $gates_x] {
         stack $turns [at $cell $x vdd] $vdd_y metal6
         stack $turns [at $cell $x vss] $vss_y metal7
     }
@@ -704,10 +778,8 @@ for {set turns 0} {$turns < 4} {incr turns} {
     # metal4 two microns aside; both turn just under the flop row
     set clk_x  [at gabrix_flop $flop_x clk]
     set clkb_x [at gabrix_flop $flop_x clkb]
-    set clk_run  [expr {$row_y - 4.5}]
-    set clkb_run [expr {$row_y - 3.0}]
-    path metal5 $turns [list 0 0 0 $clk_run $clk_x $clk_run $clk_x [expr {$row_y + 0.9}]]
-    stack $turns $clk_x [expr {$row_y + 0.9}] metal5
+    path metal5 $turns [list 0 0 0 $clk_run $clk_x $clk_run $clk_x [expr {$row_y + 0.3}]]
+    stack $turns $clk_x [expr {$row_y + 0.3}] metal5
     path metal4 $turns [list 0 0 2.0 0 2.0 $clkb_run $clkb_x $clkb_run $clkb_x [expr {$row_y + 0.2}]]
 }
 
@@ -722,45 +794,32 @@ set buffer_top [expr {$buffer_y + $leaf_height(gabrix_clock_buffer)}]
 set clk_feed   [at gabrix_clock_buffer $buffer_x clk_reg]
 set clkb_feed  [at gabrix_clock_buffer $buffer_x clkb_reg]
 
-stack 0 $clk_feed [expr {$buffer_top - 1.5}] metal6
-rect metal6 [expr {$clk_feed - 0.82}] [expr {$buffer_top - 2.32}] [expr {$clk_feed + 0.82}] 0.82
-rect metal6 [expr {$clk_feed - 0.82}] -0.82 0.82 0.82
-cut via5 0 0
+stack 0 $clk_feed [expr {$buffer_y + 1.0}] metal6
+rect metal6 [expr {$clk_feed - 0.82}] -0.82 [expr {$clk_feed + 0.82}] [expr {$buffer_y + 1.82}]
+rect metal6 -0.82 -0.82 [expr {$clk_feed + 0.82}] 0.82
 rect via5 -0.31 -0.31 0.31 0.31
 
-rect metal4 [expr {$clkb_feed - 0.11}] [expr {$buffer_top - 0.2}] \
-            [expr {$clkb_feed + 0.11}] [expr {$buffer_top + 1.35}]
-cut via3 $clkb_feed [expr {$buffer_top + 1.2}]
-path metal3 0 [list $clkb_feed [expr {$buffer_top + 1.2}] 0 [expr {$buffer_top + 1.2}] 0 0]
+rect metal4 [expr {$clkb_feed - 0.11}] [expr {$buffer_y - 0.65}] \
+            [expr {$clkb_feed + 0.11}] [expr {$buffer_y + 0.2}]
+cut via3 $clkb_feed [expr {$buffer_y - 0.5}]
+path metal3 0 [list $clkb_feed [expr {$buffer_y - 0.5}] 0 [expr {$buffer_y - 0.5}] 0 0]
 cut via3 0 0
 
 top_label clk_gated metal4 [at gabrix_clock_buffer $buffer_x clk_gated] \
     [expr {$buffer_y + $leaf_height(gabrix_clock_buffer) / 2}]
 
-# buffer supplies, down to the rings; vdd steps aside, clear of its own
-# vss stack and of the vss stacks of the IB quadrant
+# buffer supplies straight up to the straps of the I quadrant; vss stacks
+# in the middle of the buffer, vdd at its top, clear of the clk feed
 set buffer_vdd [at gabrix_clock_buffer $buffer_x vdd]
 set buffer_vss [at gabrix_clock_buffer $buffer_x vss]
-set pads {}
-foreach {cell x} [list gabrix_driver $driver_x gabrix_tap_gates_reset $reset_x gabrix_flop $flop_x] {
-    lappend pads [expr {-[at $cell $x vss]}]
-}
-foreach aside {4.0 6.0 8.0 10.0 12.0 14.0} {
-    set down_x [expr {$buffer_vdd - $aside}]
-    set clear 1
-    foreach pad $pads {
-        if {abs($pad - $down_x) < 3.5} { set clear 0 }
-    }
-    if {$clear} { break }
-}
-stack 0 $buffer_vdd [expr {$buffer_top - 6.0}] metal6
-rect metal6 [expr {$down_x - 0.82}] [expr {$buffer_top - 6.82}] \
-            [expr {$buffer_vdd + 0.82}] [expr {$buffer_top - 5.18}]
-rect metal6 [expr {$down_x - 0.82}] [expr {-$ring_vdd}] \
-            [expr {$down_x + 0.82}] [expr {$buffer_top - 5.18}]
-stack 0 $buffer_vss [expr {$buffer_top - 11.0}] metal7
-rect metal7 [expr {$buffer_vss - 1.2}] [expr {-$ring_vss}] \
-            [expr {$buffer_vss + 1.2}] [expr {$buffer_top - 9.8}]
+set vdd_stack  [expr {$buffer_top - 1.0}]
+set vss_stack  [expr {$buffer_y + 5.0}]
+stack 0 $buffer_vdd $vdd_stack metal6
+rect metal6 [expr {$buffer_vdd - 0.82}] [expr {$vdd_stack - 0.82}] \
+            [expr {$buffer_vdd + 0.82}] $vdd_y
+stack 0 $buffer_vss $vss_stack metal7
+rect metal7 [expr {$buffer_vss - 1.2}] [expr {$vss_stack - 1.2}] \
+            [expr {$buffer_vss + 1.2}] $vss_y
 
 # ---------------------------------------------------------------------------
 # Rings
@@ -775,17 +834,19 @@ top_label vss metal7 0 [expr {-$ring_vss}]
 # ---------------------------------------------------------------------------
 # Tap latches
 # ---------------------------------------------------------------------------
-# The latches sit below the core. Their inputs come round the outside on
-# metal5 from the four tap gate exits, nested so that none cross.
-set latch_y  [expr {-$port_end - 8.5 - $leaf_height(gabrix_tap)}]
-set latch_i  -30.0
-set latch_q  5.0
+# The latches sit below the core, I on the left and Q on the right. Their
+# inputs come from the four tap gate exits on metal5, nested so that none
+# cross: Q straight down, IB round the left, I round the right and QB round
+# the outside of I.
+set latch_y  [expr {-$port_end - 4.0 - $leaf_height(gabrix_tap)}]
+set latch_i  [expr {-$leaf_width(gabrix_tap) - 3.0}]
+set latch_q  3.0
 place gabrix_tap xtap_i 0 $latch_i $latch_y
 place gabrix_tap xtap_q 0 $latch_q $latch_y
 
-set exit     [expr {-$outer - 2.0}]
-set wide     [expr {$port_end + 5.0}]
 set top      [expr {$latch_y + $leaf_height(gabrix_tap)}]
+set exit     [expr {$row_end + 2.0}]
+set wide     [expr {$port_end + 3.0}]
 lassign [turn 0 $exit $exit_y] x0 y0
 lassign [turn 1 $exit $exit_y] x1 y1
 lassign [turn 2 $exit $exit_y] x2 y2
@@ -794,26 +855,31 @@ set into_i_set   [at gabrix_tap $latch_i set]
 set into_i_reset [at gabrix_tap $latch_i reset]
 set into_q_set   [at gabrix_tap $latch_q set]
 set into_q_reset [at gabrix_tap $latch_q reset]
+set level_q_set   [expr {$top - 1.0}]
+set level_i_reset [expr {$top - 2.5}]
+set level_i_set   [expr {$top - 4.0}]
+set level_q_reset [expr {$top - 5.5}]
 
-path metal5 0 [list $x0 $y0 -$wide $y0 -$wide [expr {$top - 9.5}] $into_i_set [expr {$top - 9.5}]]
-path metal5 0 [list $x1 $y1 $x1 [expr {$wide - 2}] [expr {$wide + 2}] [expr {$wide - 2}] \
-                   [expr {$wide + 2}] [expr {$top - 6.5}] $into_q_set [expr {$top - 6.5}]]
-path metal5 0 [list $x2 $y2 $wide $y2 $wide [expr {$top - 0.5}] $into_i_reset [expr {$top - 0.5}]]
-path metal5 0 [list $x3 $y3 $x3 [expr {$top - 3.5}] $into_q_reset [expr {$top - 3.5}]]
-stack 0 $into_i_set   [expr {$top - 9.5}] metal5
-stack 0 $into_q_set   [expr {$top - 6.5}] metal5
-stack 0 $into_i_reset [expr {$top - 0.5}] metal5
-stack 0 $into_q_reset [expr {$top - 3.5}] metal5
+path metal5 0 [list $x1 $y1 $x1 $level_q_set $into_q_set $level_q_set]
+path metal5 0 [list $x2 $y2 -$wide $y2 -$wide $level_i_reset $into_i_reset $level_i_reset]
+path metal5 0 [list $x0 $y0 $wide $y0 $wide $level_i_set $into_i_set $level_i_set]
+path metal5 0 [list $x3 $y3 $x3 [expr {$wide + 2.0}] [expr {$wide + 2.0}] [expr {$wide + 2.0}] \
+                   [expr {$wide + 2.0}] $level_q_reset $into_q_reset $level_q_reset]
+stack 0 $into_q_set   $level_q_set   metal5
+stack 0 $into_i_reset $level_i_reset metal5
+stack 0 $into_i_set   $level_i_set   metal5
+stack 0 $into_q_reset $level_q_reset metal5
 
 foreach latch [list $latch_i $latch_q] name {tap_i tap_q} {
     set vdd_x [at gabrix_tap $latch vdd]
     set vss_x [at gabrix_tap $latch vss]
-    stack 0 $vdd_x [expr {$latch_y + 4.0}] metal6
-    rect metal6 [expr {$vdd_x - 0.82}] [expr {$latch_y + 3.18}] [expr {$vdd_x + 0.82}] [expr {-$ring_vdd}]
-    stack 0 $vss_x [expr {$latch_y + 0.5}] metal7
-    rect metal7 [expr {$vss_x - 1.2}] [expr {$latch_y - 0.7}] [expr {$vss_x + 1.2}] [expr {-$ring_vss}]
-    top_label $name metal4 [at gabrix_tap $latch out] [expr {$top - 8.0}]
+    stack 0 $vdd_x [expr {$latch_y + 4.4}] metal6
+    rect metal6 [expr {$vdd_x - 0.82}] [expr {$latch_y + 3.58}] [expr {$vdd_x + 0.82}] [expr {-$ring_vdd}]
+    stack 0 $vss_x [expr {$latch_y + 0.8}] metal7
+    rect metal7 [expr {$vss_x - 1.2}] [expr {$latch_y - 0.4}] [expr {$vss_x + 1.2}] [expr {-$ring_vss}]
+    top_label $name metal4 [at gabrix_tap $latch out] [expr {$latch_y + 2.5}]
 }
+
 
 # ---------------------------------------------------------------------------
 # Output

@@ -6,9 +6,10 @@
 * with the 3.4 GHz bench clock, about 1.5 fanout-of-four delays there. So
 * every forward device has two fingers, which halves the drain area on
 * the storage nodes, the gates drain into the storage nodes, and the
-* clocked keepers are near minimum. The Q buffer's pull-up is 3.5 times its
-* pull-down: Q rises early, which holds the LO fall-to-rise gap near a
-* fixed share of the delays at every corner (with the driver's lead).
+* clocked keepers are near minimum. Q rises through four separate small
+* PMOS and falls through one wide NMOS, so Q falls first, which sets most of
+* the LO fall-to-rise gap. The PMOS are split because the kit draws one
+* gate-length error per device, and they must stay separate in the layout.
 .subckt gabrix_flop d clk clkb set reset q vdd vss
 
 * ---------------------------------------------------------------------------
@@ -40,7 +41,7 @@ XMPFM4 mfp1  setb    vdd   vdd  sg13_lv_pmos w=0.2u  l=0.13u ng=1  ; set pulls m
 * ---------------------------------------------------------------------------
 * Slave latch, transparent while clk is high
 * ---------------------------------------------------------------------------
-XMNTS slave  clk    masterb vss sg13_lv_nmos w=1.5u  l=0.13u ng=2  ; clk-to-q gate, drain on the storage node
+XMNTS slave  clk    masterb vss sg13_lv_nmos w=2.2u  l=0.13u ng=2  ; clk-to-q gate, area for threshold matching
 XMPTS slave  clkb   masterb vdd sg13_lv_pmos w=3.0u  l=0.13u ng=2  ; 2x n
 
 * clocked feedback, slave = not((q or set) and resetb)
@@ -56,7 +57,10 @@ XMPFS4 sfp1  resetb  vdd   vdd  sg13_lv_pmos w=0.2u  l=0.13u ng=1  ; reset pulls
 * ---------------------------------------------------------------------------
 * Output buffer
 * ---------------------------------------------------------------------------
-XMNQ  q      slave  vss    vss  sg13_lv_nmos w=1.5u  l=0.13u ng=2  ; driver input, next d and wire, about 8 fF
-XMPQ  q      slave  vdd    vdd  sg13_lv_pmos w=5.25u l=0.13u ng=2  ; 3.5x n, early Q rise
+XMNQ  q      slave  vss    vss  sg13_lv_nmos w=3.4u  l=0.13u ng=2  ; driver input, next d and wire, early Q fall
+XMPQA q      slave  vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1  ; one of four, late Q rise
+XMPQB q      slave  vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1  ; one of four
+XMPQC q      slave  vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1  ; one of four
+XMPQD q      slave  vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1  ; one of four
 
 .ends gabrix_flop

@@ -77,43 +77,14 @@ Xdone vdd bitb5 bit5 vss pd done vdd vss gabrix_flop
 * ---------------------------------------------------------------------------
 * Retiming of the terminal count
 * ---------------------------------------------------------------------------
-* The done flag rises six ripple delays after the 64th edge, so it can
-* reach the first flop at any phase of clk, even inside its setup time,
-* where that flop resolves late. The second flop then always samples a
-* settled input, and its output changes one clk-to-q after a rising edge:
-* within the high half of clk at tt and the fast corners, and up to a few
-* tens of ps into the low half at ss, where clk-to-q is as long as half
-* a period.
-Xsync1 done    clk clkb vss pd synced1 vdd vss gabrix_flop
-Xsync2 synced1 clk clkb vss pd synced  vdd vss gabrix_flop
-
-* ---------------------------------------------------------------------------
-* Enable latch, open while clk is low
-* ---------------------------------------------------------------------------
-* The latch holds the complement of synced, so after the later of the clk
-* fall and the synced edge only one pass gate and the inverter that drives
-* the gate's enable inputs stand before enable, which so rises inside the
-* low half of clk, tens of ps before the next rising edge at every corner.
-* The latch switches on clk and a local complement only, so it opens
-* after clk has fallen at the gate's own clk pin, whatever the skew of
-* clkb.
-XMNSB  synced_b synced   vss   vss sg13_lv_nmos w=1.5u  l=0.13u ng=2 ; complement, drives the latch node through its gate
-XMPSB  synced_b synced   vdd   vdd sg13_lv_pmos w=3.0u  l=0.13u ng=2 ; 2x n
-XMNCL  clk_l   clk      vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1 ; local complement of clk
-XMPCL  clk_l   clk      vdd    vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1 ; 2x n
-XMNTL  held    clk_l    synced_b vss sg13_lv_nmos w=1.0u l=0.13u ng=2 ; latch input gate, drain on the storage node
-XMPTL  held    clk      synced_b vdd sg13_lv_pmos w=2.0u l=0.13u ng=2 ; 2x n
-XMNEN  enable  held     vss    vss sg13_lv_nmos w=1.5u  l=0.13u ng=2 ; drives the gate's enable inputs, about 6 fF
-XMPEN  enable  held     vdd    vdd sg13_lv_pmos w=3.0u  l=0.13u ng=2 ; 2x n
-
-* clocked feedback while clk is high, held = nand(enable, pdb)
-XMNPD  pdb     pd       vss    vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 ; static pd complement
-XMPPD  pdb     pd       vdd    vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1 ; static pd complement
-XMNK1  held    clk      nk1    vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 ; weak keeper, clock device at the node
-XMNK2  nk1     enable   nk2    vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 ; weak keeper fed from enable
-XMNK3  nk2     pdb      vss    vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 ; pd opens the pull-down
-XMPK1  held    clk_l    pk1    vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1 ; weak keeper, clock device at the node
-XMPK2  pk1     enable   vdd    vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1 ; weak keeper fed from enable
-XMPK3  held    pdb      vdd    vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1 ; pd holds the gate closed at any clock level
+* Both flops take clk's falling edge (clk and clkb swapped on their pins).
+* The first one resolves the done flag, which rises at any phase of clk.
+* The second one's output, the gate's enable, then changes one clock-to-q
+* after clk falls and never later. Its slave, transparent while clk is low,
+* is the gate's latch, and its input settled a whole period before, so the
+* enable has settled well ahead of the next rising edge even at ss_hot,
+* where half a period is under two fanout-of-four delays.
+Xsync   done   clkb clk vss pd synced vdd vss gabrix_flop
+Xenable synced clkb clk vss pd enable vdd vss gabrix_flop
 
 .ends gabrix_release

@@ -102,12 +102,16 @@ XCT   fcb   vss    cap_cmim w=4.7u l=4.7u                      ; as fc
 * integrator: a pmos pair into an nmos mirror, its capacitor from dl to
 * the mirror node d1. The next stage reads dl against d1, so the
 * capacitor holds the correction, and shorting it holds the mid-point.
-XAT   ta    bp     vdd  vdd  sg13_lv_pmos w=1.5u  l=1u    ng=1 ; tail, about 1.3 uA at tt
+* Its gain is a quarter of what a clean 2.5 GHz input allows: the ring's
+* own tap at ss_cold and the top code has slow edges, which raise the
+* duty's sensitivity to the stage input, and at the larger gain the loop
+* oscillated there with the clk duty between 40 and 54%.
+XAT   ta    bp     vdd  vdd  sg13_lv_pmos w=0.75u l=1u    ng=1 ; tail, about 0.65 uA at tt
 XA1   d1    fcb    ta   vdd  sg13_lv_pmos w=4u    l=0.5u  ng=2 ; pair, weak inversion
 XA2   dl    fc     ta   vdd  sg13_lv_pmos w=4u    l=0.5u  ng=2 ; pair, clk duty high lowers dl
 XAL1  d1    d1     vss  vss  sg13_lv_nmos w=0.5u  l=0.5u  ng=1 ; mirror, small so its pole stays far out
 XAL2  dl    d1     vss  vss  sg13_lv_nmos w=0.5u  l=0.5u  ng=1 ; mirror
-XCI   dl    d1     cap_cmim w=10u l=10u                        ; about 150 fF, integrator, loop crossover near 10 MHz
+XCI   dl    d1     cap_cmim w=14.1u l=14.1u                    ; about 300 fF, integrator
 XHN   dl    pd     d1   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ; holds the mid-point in pd
 XHP   dl    pd_bar d1   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1 ; holds the mid-point in pd
 

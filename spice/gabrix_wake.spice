@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------------
 * The release counter counts 64 clk edges after pd falls, longer than the
 * restorer and its duty loop take to settle (11 ns at 5.8 GHz, the fastest
-* bench clock), and its enable changes only while clk is low, so the gate
-* passes whole pulses from the first one on.
+* bench clock), and its enable changes one clock-to-q after clk falls, so
+* the gate passes whole pulses from the first one on.
 .subckt gabrix_wake clk clkb pd clk_gated vdd vss
 
 * ---------------------------------------------------------------------------

@@ -21,41 +21,42 @@ The ring is free-running and a 5-bit binary current trim sets its frequency.
 
 ## 1. Results
 
-This release works on transistors at tt, ff_cold and ff_hot, starts at
-ss_cold at the typical code, and loses its token at ss_hot and at the top
-code at ss_cold. Every figure below is from the schematic with estimated
-wire loads, made by the sign-off run of `signoff run signoff/gabrix.toml`
-(bench and corner named), which CI repeats. Rows that are not met stand in
-`signoff/pending` with their reasons.
+This release works on transistors at all five corners: every LO cycle is
+correct at tt, ss_hot, ss_cold, ff_cold and ff_hot, the slow corners at the
+top trim code. Every figure below is from the schematic with estimated wire
+loads, made by the sign-off run of `signoff run signoff/gabrix.toml` (bench
+and corner named), which CI repeats; none is from the extracted core yet.
+Rows that are not met stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Figure (bench, corner) | Status |
+| Row | Limit | Figure (bench, corner), schematic | Status |
 |---|---|---|---|
 | function_typical | 16 good cycles or more | 25 (lo, tt) | met |
-| function_corners | 16 good cycles or more | 25 (lo, tt, ff_cold, ff_hot), none at ss_hot and ss_cold | open |
-| trim_step | 2% or less | 1.84% worst (trim, ss_cold), 1.64% (trim, tt) | met |
-| trim_error | 1% or less | 0.07% (lo, tt), 0.17% (lo, ff_cold), 0.47% (lo, ff_hot); top code 2.80 GHz at ss_hot and 2.71 GHz at ss_cold (trim), out of reach | open |
-| duty_low, duty_high | 23.0 to 25.0% | 23.89% (lo, tt), 24.17 to 24.20% (lo, ff_cold, ff_hot) | open at ss |
-| overlap | 8 ps or less | 0 ps (lo, tt, ff_cold, ff_hot) | open at ss |
-| phase_error_typical | 1.0 degree or less | 0.004 degree (lo, tt) | met |
-| phase_error_mismatch | 2.5 degrees or less, worst of 20 | 2.65 degrees, one sigma 1.10 (phase, tt, 20 samples) | open |
-| startup_time | 80 ns or less | 25.3 ns (startup, tt), 37.9 ns (startup, ss_cold), none at ss_hot | open at ss_hot |
-| startup_sequence | none wrong | 0 (startup, tt, ss_cold) | open at ss_hot |
-| restorer_startup | 20 ns or less | 7.3 ns (restorer, tt), 10.6 ns worst (restorer, ss_cold) | met |
-| restorer_stability | 45 degrees or more | 80.6 (restorer_loop, tt), 66.4 worst (ss_cold) | met |
-| power_enabled | 6 mW or less | 3.73 mW (power, tt) | met |
-| power_down_current | 15 uA or less | 0.025 uA (pd_current, tt), 1.22 uA worst (ff_hot) | met |
-| phase_noise, stretch | -95 dBc/Hz or less | -77.6 dBc/Hz estimate from .noise, bias noise dominant (phase_noise, tt) | not met, gates nothing |
+| function_corners | 16 good cycles or more | 25 at every corner (lo) | met |
+| trim_step | 2% or less | 1.84% worst (trim, ss_cold) | met |
+| trim_error | 1% or less | 0.09% (lo, tt), 0.21% (lo, ff_cold), 0.44% (lo, ff_hot); 22.1% (ss_hot) and 24.7% (ss_cold) at the top code, out of reach | open |
+| duty_low, duty_high | 23.0 to 25.0% | 23.62% (lo, ss_hot) to 24.31% (lo, ff_cold) | met |
+| overlap | 8 ps or less | 0 ps at every corner (lo) | met |
+| phase_error_typical | 1.0 degree or less | 0.012 degree (lo, tt) | met |
+| phase_error_mismatch | 2.5 degrees or less, worst of 20 | 1.30 degrees, one sigma 0.51 (phase, tt, 20 samples) | met |
+| startup_time | 80 ns or less | 36.7 ns worst (startup, ss_cold) | met |
+| startup_sequence | none wrong | 0 at every corner (startup) | met |
+| restorer_startup | 20 ns or less | 10.4 ns worst (restorer, ss_cold) | met |
+| restorer_stability | 45 degrees or more | 94.5 worst (restorer_loop, ff_cold) | met |
+| power_enabled | 6 mW or less | 3.74 mW (power, tt) | met |
+| power_down_current | 15 uA or less | 1.16 uA worst (pd_current, ff_hot) | met |
+| phase_noise, stretch | -95 dBc/Hz or less | -81.6 to -74.6 dBc/Hz estimate from .noise (phase_noise) | not met, gates nothing |
 | model_frequency, test and flow rows | | model, test logic and flow not built yet | open |
 
 Rows of the project's own guard the 50% test tap (tap_duty_low, tap_duty_high,
-tap_frequency: 51.3 to 52.1% where the generator runs, lo bench), the
-crossing of fast silicon with the low supply (trim_reach_fast_low_supply,
-trim at ff_cold and ff_hot with vdd = 1.08 V), the trim error where the trim
-reaches 900 MHz (trim_error_reachable at tt, ff_cold and ff_hot), the clk duty
-at the restorer output (restorer_clk_duty_low and _high: 47.9 to 49.1%,
-restorer bench) and at the clock gate's opening (gate_clk_duty_low and _high:
-46.0 to 49.8%, startup bench), and the LO edges into the mixer load at tt
-(lo_rise_time and lo_fall_time: 57.9 and 49.2 ps, lo bench).
+tap_frequency: 51.3 to 52.6%, lo bench), the crossing of fast silicon with
+the low supply (trim_reach_fast_low_supply, trim at ff_cold and ff_hot with
+vdd = 1.08 V), the trim error where the trim reaches 900 MHz
+(trim_error_reachable at tt, ff_cold and ff_hot), the clk duty at the
+restorer output (restorer_clk_duty_low and _high: 48.5 to 49.3%, restorer
+bench) and at the clock gate's opening (gate_clk_duty_low and _high: 46.2 to
+50.1%, startup bench), and the LO edges into the mixer load at tt
+(lo_rise_time and lo_fall_time: 57.3 and 42.4 ps, lo bench). All of them are
+met.
 
 The four phases at tt in the last nanoseconds of the startup bench are shown
 below. The plot was made by benches/plot_phases.py from the startup run at tt
@@ -165,26 +166,32 @@ during its own transition is left out.
 ## 5. Layout
 
 The core (clock buffer, register, drivers and taps) is drawn by one Magic Tcl
-script, `layout/gabrix_core.tcl`, from the kit's device generators. Each
-quadrant holds a flop, a driver and the tap-gate half of its phase, and the
-four quadrants are copies rotated by 90 degrees about the clock buffer, so
-every flop-to-flop wire, clock arm and driver wire is an exact copy. The
-picture below is made by `make layout-png` from the GDS of `make layout`.
+script, `layout/gabrix_core.tcl`, from the kit's device generators, with the
+sizes read from the spice files. Each quadrant holds a flop on the inner
+edge, its clock pins facing the central clock buffer, then the driver and
+the tap-gate half of its phase. The four quadrants are copies rotated by 90
+degrees about the clock buffer, so every flop-to-flop wire, clock arm and
+driver wire is an exact copy. The picture below is made by `make layout-png`
+from the GDS of `make layout`.
 
 ![Layout of the register core](doc/gabrix_core_layout.png)
 
-This first cut passes the kit's DRC with no error and matches a copy of the
-schematic without its estimated wire loads. Its wiring is far heavier than the
-estimates (64 and 68 fF on the register clocks, 38 fF on each q net, against
-8 and 4 fF), so the extracted core fails the core's own phase row at tt and
-the slow corners, and the generator's configuration still simulates the
-schematic core. The schematic keeps its estimated wire loads until then,
-which LVS refuses as undrawable elements.
+The core is 14828 um2. It passes the kit's DRC with no error and matches a
+copy of the schematic without its estimated wire loads, and the planted
+crossed clock arms fail that match (scratch configuration of the same
+checks). Its extracted wiring is 33.9 and 35.4 fF on the register clocks,
+19.8 to 20.1 fF on each q net and 15.0 to 15.8 fF on each LO net, against 8,
+4 and 5 fF estimated. The extracted core runs at ff_cold and ff_hot but not
+at tt at 3.6 GHz or at the slow corners, so the generator's configuration
+still simulates the schematic core, and the schematic keeps its estimated
+wire loads, which LVS refuses as undrawable elements.
 
 ## 6. Status
 
-This release runs on transistors at tt and at the fast corners. What is not
-met or not built yet is listed in `signoff/pending`. The design review is in
-`doc/design_review.rst`, the design failures met so far, with their cause
-and fix, are in `doc/design_notes.rst`, and the three recorded attempts at
-the slow-corner trim reach are in `doc/attempts/`.
+This release runs on transistors at every corner on the schematic. The drawn
+core passes DRC but is not yet signed off by LVS or by its rows once
+extracted (section 5). What is not met or not built yet is listed in
+`signoff/pending`. The design review is in `doc/design_review.rst`, the
+design failures met so far, with their cause and fix, are in
+`doc/design_notes.rst`, and the three recorded attempts at the slow-corner
+trim reach are in `doc/attempts/`.
