@@ -213,8 +213,8 @@ pending list in ``signoff/pending``.
        so that the enable changes one clock-to-q after clk falls and has
        settled well before the next rising edge.
      - ``startup`` bench at every corner and ``make startup-mismatch``
-       (20 mismatch samples and eight pd release times across one ring
-       period).
+       (20 mismatch samples, all correct; the eight pd release times give
+       one result, because the ring starts from the release edge).
    * - RP3
      - An .ac loop gain at a saturated operating point proves nothing.
      - moderate
