@@ -5,8 +5,8 @@
 * the token must cross one of them in every clock half, 147 ps at ss_hot
 * with the 3.4 GHz bench clock, about 1.5 fanout-of-four delays there. So
 * every forward device but the split Q pull-ups has two fingers, which
-* halves the drain area on the storage nodes, the gates drain into the storage nodes, and the
-* clocked keepers are near minimum. Q rises through four separate small
+* halves the drain area on the storage nodes, the gates drain into the
+* storage nodes, and the clocked keepers are near minimum. Q rises through four separate small
 * PMOS and falls through one wide NMOS, so Q falls first, which sets most of
 * the LO fall-to-rise gap. The PMOS are split because the kit draws one
 * gate-length error per device, and they must stay separate in the layout.
