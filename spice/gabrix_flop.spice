@@ -1,15 +1,16 @@
 * ---------------------------------------------------------------------------
 * gabrix_flop.spice : static TG master-slave flop with set and reset
-* ---------------------------------------------------------------------------
-* Each latch's forward path is one transmission gate and one inverter, and
+* --------------------------------------------------------------------------
+* - Each latch's forward path is one transmission gate and one inverter, and
 * the token must cross one of them in every clock half, 147 ps at ss_hot
 * with the 3.4 GHz bench clock, about 1.5 fanout-of-four delays there. So
 * every forward device but the split Q pull-ups has two fingers, which
 * halves the drain area on the storage nodes, the gates drain into the
-* storage nodes, and the clocked keepers are near minimum. Q rises through four separate small
-* PMOS and falls through one wide NMOS, so Q falls first, which sets most of
-* the LO fall-to-rise gap. The PMOS are split because the kit draws one
-* gate-length error per device, and they must stay separate in the layout.
+* storage nodes, and the clocked keepers are near minimum. Q rises through
+* four separate small PMOS and falls through one wide NMOS, so Q falls
+* first, which sets most of the LO fall-to-rise gap. The PMOS are split
+* because the kit draws one gate-length error per device, and they must stay
+* separate in the layout.
 .subckt gabrix_flop d clk clkb set reset q vdd vss
 
 * ---------------------------------------------------------------------------
