@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * gabrix_flop.spice : static TG master-slave flop with set and reset
-* --------------------------------------------------------------------------
-* - Each latch's forward path is one transmission gate and one inverter, and
+* ---------------------------------------------------------------------------
+* Each latch's forward path is one transmission gate and one inverter, and
 * the token must cross one of them in every clock half, 147 ps at ss_hot
 * with the 3.4 GHz bench clock, about 1.5 fanout-of-four delays there. So
 * every forward device but the split Q pull-ups has two fingers, which
