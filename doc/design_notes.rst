@@ -540,6 +540,27 @@ Extracted wiring far above the estimates, open
    20 fF on q, or the flop drawn as a standard cell with the drains joined
    between the rows, before the core can drop its estimated wire loads.
 
+Bench clock of core_phase distorted at ss_hot, open
+   The core_phase bench drives clk_gated from an ideal pulse through
+   sg13g2_inv_1 and sg13g2_inv_4. At ss_hot that chain cut the clock's low
+   half to a narrow pulse, so clk_reg hardly fell and even the schematic core
+   lost the token at 3.22 GHz (core_phase, ss_hot, scratch run). One
+   sg13g2_inv_16 from a source with 20 ps edges, as in the core bench, lets
+   the schematic core run at 3.22 GHz at ss_hot and 4.14 GHz at tt. The fix
+   is not applied yet, because CI has not been run with it.
+
+Flop wiring sets the extracted core's speed
+   With the bench fix, the extracted core runs at tt up to 3.22 GHz and at
+   ss_hot not even at 2.8 GHz. There, clk_reg's edges take about 100 ps
+   (45 ps on the schematic) and q about 125 ps (50 ps), and masterb rises only
+   to 0.74 V before the slave opens. Runs on the extracted netlist with
+   scaled capacitors and widths (scratch) show that a larger clock buffer
+   or master inverter does not help alone. With the flop's inner wire at a
+   quarter and q at half, the core runs at ss_hot at 2.8 GHz and at tt at
+   4.14 GHz. The flop must be drawn as a standard cell, with shared gates
+   and drains joined between the rows, and the clk and clkb arms spaced
+   apart (they couple 6.6 fF and switch oppositely).
+
 Drains on the outer stripes
    In the first layout every two-finger storage node sat on both outer
    diffusions, about twice the junction that the ng=2 model assumes, and
