@@ -2,11 +2,12 @@ Gabrix wake and core from a bench clock, release, sequence, edges and power
 * ---------------------------------------------------------------------------
 * core.sp : release timing, one-hot sequence, LO edges, gap, duty and phase
 * ---------------------------------------------------------------------------
-* Run at each corner's bench clock with --at clock_ghz=X (1.15 times the
-* highest ring frequency that the trim gives there).
+* The bench clock is 1.15 times the top ring frequency of the corner, 3.6 GHz
+* where the trim reaches it and 2.8 GHz at the low supply on slow silicon.
+* --at clock_ghz=X sets another.
 .include $ROOT/benches/fixture.spice
 
-.param clock_ghz = 3.6
+.param clock_ghz = {vdd < 1.1 ? 3.22 : 4.14}
 
 * ---------------------------------------------------------------------------
 * Supplies

@@ -1,11 +1,11 @@
-Gabrix core I-to-Q phase from a bench clock, 3.6 GHz unless set
+Gabrix core I-to-Q phase from a bench clock at 1.15 times the top ring frequency
 * ---------------------------------------------------------------------------
 * core_phase.sp : I-to-Q phase of the core alone, bench clock
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/fixture.spice
 
-.param clock_ghz = 3.6
-.param period = {1n/clock_ghz}
+.param clock_ghz = {vdd < 1.1 ? 3.22 : 4.14}
+.param period    = {1n/clock_ghz}
 
 * ---------------------------------------------------------------------------
 * Supplies
@@ -16,13 +16,13 @@ Vbench    vdd_bench 0 {vdd}
 * ---------------------------------------------------------------------------
 * Power-down and bench clock
 * ---------------------------------------------------------------------------
-* Two kit inverters give the gated clock real edges. The clock starts low
-* after pd falls, as the clock gate would pass it. --at clock_ghz=X runs a
-* corner at the clock that its ring reaches.
+* The clock is 1.15 times the top ring frequency of the corner: 3.6 GHz
+* where the trim reaches it, 2.8 GHz at the low supply on slow silicon.
+* One large kit inverter from a 20 ps source gives it real edges. A small
+* inverter ahead of it cut the low half to a runt at ss_hot.
 Xpd       pd           vdd_bench 0 gabrix_pd_control release_ns=0.5
-Vclock    clock_source 0 pulse({vdd} 0 1n 30p 30p {period/2-30p} {period})
-Xfirst    clock_first  clock_source vdd_bench 0 sg13g2_inv_1
-Xsecond   clk_gated    clock_first  vdd_bench 0 sg13g2_inv_4
+Vclock    clock_source 0 pulse({vdd} 0 1n 20p 20p {period/2-20p} {period})
+Xclock    clk_gated    clock_source vdd_bench 0 sg13g2_inv_16
 
 * ---------------------------------------------------------------------------
 * Core and receiver loads

@@ -693,3 +693,60 @@ Start-up sweep
    and starts from the release edge itself, so the release time does not
    move the ring's phase against it, and this part of the sweep cannot
    find a bad release phase.
+
+3. Third build
+==============
+
+The failures below were met while the core took the wire targets of the
+compact layout and the model, test logic and remaining benches were built.
+
+3.1 Register core with the layout's wire targets
+------------------------------------------------
+
+Storage-node wire stops the register at the slow corners, open
+   With 2 fF on each flop's master, masterb and slave nodes, 20 fF on each
+   register clock, 10 fF on each q and 15 fF on each lo net, the core lost
+   the token at ss_hot and ss_cold from a 3.22 GHz bench clock (core,
+   ss_hot and ss_cold, build/work/lead/core1), while with the old estimates
+   (8 fF clocks, 4 fF q) it ran there. The probes at ss_hot show the master
+   node of the flop after a rising q reaching only 0.9 V and masterb 0.2 V
+   before the slave gate opens, and the slave node then does not finish its
+   swing in the half period. 2 fF on the storage nodes alone is enough to
+   stop it. Three recorded attempts (doc/attempts, core_margin) sized the
+   flop's output and master inverter, sharpened the register clocks and
+   split the flop's output, and none ran at 3.22 GHz. The register runs at
+   2.8 GHz, the top ring frequency at the slow corners, so the generator
+   works there, without the 15% margin of the plan.
+
+Duty under 23% at ss_hot with the target loads
+   With the target loads the core at ss_hot and 2.8 GHz gave a duty of
+   22.65% and a gap of 29 ps (scratch core deck), because the slow q rise
+   that sets most of the fall lead slows further with 10 fF on q. The four
+   Q pull-ups went from 0.9 to 1.0 um, which gives 23.29% and 24.3 ps at
+   ss_hot and 23.39% at ss_cold at 2.8 GHz, and 12.0 ps at tt at 4.14 GHz
+   (core, build/work/lead/core1 and core1s).
+
+LO rise over 60 ps at tt with 15 fF of lo wire
+   The rise of lo_i into the mixer load took 61.8 ps at tt with the lo wire
+   at 15 fF (core, tt, 4.14 GHz). The four output pull-ups of the driver
+   went from 3.25 to 3.7 um, which gives about 58 ps (scratch core deck,
+   3.6 um). The gap at ff_cold is then 5.4 ps against the plan's 7 ps, with
+   no overlap, and stays listed.
+
+3.2 Benches
+-----------
+
+Power-up edge of pd counted as a power-down cycle
+   The first post script of the absent-reference bench counted the rise of
+   pd with the supply ramp as the power-down cycle and stopped with two
+   rises where one was expected (absent_reference, tt). Only rises after
+   the first release now count.
+
+Duty-loop polarity slip not seen by the restorer bench
+   A planted swap of the duty integrator's inputs, which turns the loop's
+   feedback positive, left the clk duty at 48.5 and 48.9% at tt and ss_hot
+   (restorer, scratch copy), because the integrator moves too little within
+   the bench's run. It was not kept as a planted fault, and the second
+   circuit fault is a bias switch driven by the wrong power-down phase,
+   which power_down_current catches at 22.7 to 23.1 uA (pd_current, tt and
+   ss_cold, scratch copy).

@@ -35,9 +35,9 @@ XMP3P  gate_p second vdd vdd sg13_lv_pmos w=4.0u  l=0.13u ng=2  ; turns the pull
 * Output stage
 * ---------------------------------------------------------------------------
 XMN4   out    gate_n vss vss sg13_lv_nmos w=7.5u  l=0.13u ng=4  ; 120 fF mixer gate and wire, fall near 42 ps at tt
-XMP4A  out    gate_p vdd vdd sg13_lv_pmos w=3.25u l=0.13u ng=2  ; one of four, rise near 56 ps at tt
-XMP4B  out    gate_p vdd vdd sg13_lv_pmos w=3.25u l=0.13u ng=2  ; one of four
-XMP4C  out    gate_p vdd vdd sg13_lv_pmos w=3.25u l=0.13u ng=2  ; one of four
-XMP4D  out    gate_p vdd vdd sg13_lv_pmos w=3.25u l=0.13u ng=2  ; one of four
+XMP4A  out    gate_p vdd vdd sg13_lv_pmos w=3.7u  l=0.13u ng=2  ; one of four, rise near 58 ps at tt with 15 fF of wire
+XMP4B  out    gate_p vdd vdd sg13_lv_pmos w=3.7u  l=0.13u ng=2  ; one of four
+XMP4C  out    gate_p vdd vdd sg13_lv_pmos w=3.7u  l=0.13u ng=2  ; one of four
+XMP4D  out    gate_p vdd vdd sg13_lv_pmos w=3.7u  l=0.13u ng=2  ; one of four
 
 .ends gabrix_driver

@@ -59,9 +59,16 @@ XMPFS4 sfp1  resetb  vdd   vdd  sg13_lv_pmos w=0.2u  l=0.13u ng=1  ; reset pulls
 * Output buffer
 * ---------------------------------------------------------------------------
 XMNQ  q      slave  vss    vss  sg13_lv_nmos w=3.4u  l=0.13u ng=2  ; driver input, next d and wire, early Q fall
-XMPQA q      slave  vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1  ; one of four, late Q rise
-XMPQB q      slave  vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1  ; one of four
-XMPQC q      slave  vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1  ; one of four
-XMPQD q      slave  vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1  ; one of four
+XMPQA q      slave  vdd    vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1  ; one of four, late Q rise
+XMPQB q      slave  vdd    vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1  ; one of four
+XMPQC q      slave  vdd    vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1  ; one of four
+XMPQD q      slave  vdd    vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1  ; one of four
+
+* ---------------------------------------------------------------------------
+* Wire targets of the compact layout
+* ---------------------------------------------------------------------------
+Cmaster  master  vss 2f
+Cmasterb masterb vss 2f
+Cslave   slave   vss 2f
 
 .ends gabrix_flop
