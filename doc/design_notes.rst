@@ -750,3 +750,35 @@ Duty-loop polarity slip not seen by the restorer bench
    circuit fault is a bias switch driven by the wrong power-down phase,
    which power_down_current catches at 22.7 to 23.1 uA (pd_current, tt and
    ss_cold, scratch copy).
+
+3.3 Core layout redrawn as compact cells
+----------------------------------------
+
+Flop drawn as a standard cell
+   Each flop is now one NMOS row under one PMOS row in signal order, each
+   complementary pair on one poly line, with master, masterb and slave
+   joined on metal1 between the rows, clk on metal2 over the NMOS row and
+   clkb over the PMOS row. The metal1 over each diffusion stripe is drawn
+   0.16 um wide in place of the generator's 0.26 um, which cuts the
+   coupling between stripes by about a third. The clk arms leave a metal5
+   hub and the clkb arms a metal4 ring 2.1 um away, so they only cross. The
+   core is 1751 um2 (was 14828) and extracts 17.6 and 18.8 fF on the
+   register clocks, 6.1 to 6.2 fF on each q, 2.2 fF on each master, 3.3 fF
+   on each masterb and 2.9 fF on each slave node, 4.7 to 4.8 fF on each lo
+   net inside the core, and 3.0 fF between clk_reg and clkb_reg (was 6.6)
+   (pex of the drawn core, scratch configuration of its checks). masterb
+   and slave stay above 2 fF, mostly coupling inside the two-finger slave
+   gate and to the clock contacts beside the storage straps. The extracted
+   core runs at tt at 4.14 GHz (core_phase 0.0026 degree) and at ss_hot up
+   to 3.1 GHz (0.016 degree at 3.1 GHz, 0.014 degree at 2.8 GHz), and loses
+   the token at 3.15 and 3.22 GHz, where the schematic with the target
+   loads already stops at 3.0 GHz. The extracted rows at the slow corners
+   that need the 15% margin stay open with these figures.
+
+Estimated loads left in the drawn block
+   The core's schematic held its wire-load capacitors, which LVS refuses as
+   undrawable, so the planted crossed clock arms could not turn LVS from
+   pass to fail. With the layout key in the generator's configuration the
+   core and its flop lost them, the generator's benches simulate the
+   extracted core, and LVS of the drawn core passes against the real
+   schematic (gabrix_core, lvs).

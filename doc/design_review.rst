@@ -86,8 +86,9 @@ pending list in ``signoff/pending``.
      - serious at the top codes
      - A NOR set-reset latch gives a 50% tap of I, with an equal dummy on Q.
      - ``lo`` bench with the rows tap_duty_low, tap_duty_high and
-       tap_frequency (51 to 52% where the generator runs). The flow bench
-       with its pulse-width checks is not built yet.
+       tap_frequency (51 to 52% where the generator runs), and the ``flow``
+       bench, which times tap_i as a 50% clock at 1.25 GHz with the kit's
+       pulse-width checks of the first prescaler flop (row flow_pulse_width).
    * - DR8
      - The phase-noise estimate left out the bias noise, about 10 dB over the
        target on its own.
@@ -100,7 +101,9 @@ pending list in ``signoff/pending``.
      - No circuit fix, because self-correcting feedback costs a gate in every
        3.6 GHz path. The reference must be present whenever pd is low, and a
        pd cycle restores 1000.
-     - Not built yet: the bench that removes iref, restores it and cycles pd.
+     - ``absent_reference`` bench at tt, which removes iref while enabled,
+       restores it and cycles pd (rows absent_reference_restart and
+       absent_reference_sequence). The datasheet states the condition.
    * - R1
      - Duty, overlap, phase and trim are binding on the extracted core, but a
        configuration of kind models judges the schematic only, so an extra
@@ -109,7 +112,10 @@ pending list in ``signoff/pending``.
      - A second configuration of kind analog for gabrix_core, with its layout,
        runs DRC, LVS and extraction, and the duty, overlap, phase and trim rows
        there, with the mismatch samples, on the extracted core.
-     - Not built yet, with the core layout.
+     - signoff/gabrix_core.toml (DRC, LVS, extraction and core_phase_error on
+       the drawn core), and the layout key of gabrix_core in the generator's
+       configuration, so the lo, phase, startup and model rows are judged on
+       the extracted core.
    * - R2
      - Fast silicon at 1.08 V is allowed by the ranges but paired by no CI
        corner. There the intrinsic delay rises and code 0 may already be fast.
@@ -127,8 +133,9 @@ pending list in ``signoff/pending``.
      - Every start clears pass and invalidates the count from clk_ref. If the LO
        domain does not acknowledge within a fixed number of clk_ref cycles,
        done is asserted with count 0 and pass 0.
-     - Not built yet, with the test logic. Its bench must stop the LO after a
-       good measurement.
+     - ``test_mode`` bench in Icarus around the model, which stops the LO
+       after a good measurement and during a gate (rows test_bench and
+       test_flag).
    * - RV1
      - The weak cross-couple of the restorer's clk and clkb paths fed back onto
        the squaring node, so at ss_hot clk stayed low after one edge.
@@ -228,3 +235,43 @@ pending list in ``signoff/pending``.
      - The whole run aims at 30 minutes of wall time on 8 cores and never
        passes 45. Long sweeps are make targets.
      - The time that ``.ci/run`` prints.
+   * - RV11
+     - Every flop device sat in its own slot with its nets on channel tracks,
+       so the drawn core extracted 34 and 35 fF on the register clocks and
+       20 fF on each q, and lost the token at tt and the slow corners.
+     - serious
+     - Each flop drawn as a compact cell, one NMOS row under one PMOS row,
+       shared gates, storage nodes joined on metal1 inside the cell, its
+       wires written out for that cell, and the clk and clkb arms apart. The
+       core is 1751 um2 with 18 to 19 fF on the clocks and 6 fF on each q.
+       masterb and slave carry 3.3 and 2.9 fF against 2 fF.
+     - ``core_phase`` on the extracted core (gabrix_core) and the lo, phase,
+       startup and model benches, which now simulate the extracted core. At
+       the slow corners the 3.22 GHz margin clock is still missed, with three
+       recorded attempts (doc/attempts, core_margin).
+   * - RV12
+     - The drawn block kept its estimated wire loads, so LVS failed and the
+       planted crossed clock arms could not turn it from pass to fail.
+     - moderate
+     - The core and its flop lost their estimated loads when the core took
+       its layout key in the generator's configuration.
+     - LVS of gabrix_core and its planted fault layout_q_clock_arms.
+   * - RV13
+     - The core_phase bench clock passed a small kit inverter, which cut its
+       low half to a runt at ss_hot.
+     - moderate
+     - One sg13g2_inv_16 from a 20 ps source, at 1.15 times the top ring
+       frequency of each corner (4.14 GHz, 3.22 GHz at the low supply).
+     - ``core_phase`` bench at every corner.
+   * - RV16
+     - With the wire of a compact layout as loads the register ran at ss_hot
+       only at 2.8 GHz with a duty of 22.56%.
+     - serious
+     - The targets went into the schematic first (2 fF on each storage node,
+       20 fF on each clock, 10 fF on q, 15 fF on lo), the Q pull-ups to 1 um
+       for the duty and the driver pull-ups to 3.7 um for the rise. The
+       register then runs at ss_hot at 2.8 GHz with a duty of 23.3% and at
+       tt at 4.14 GHz, but not at 3.22 GHz at ss_hot. Three attempts at that
+       margin are recorded.
+     - ``core`` bench at every corner with the bench clock of the corner,
+       the lo bench at every corner, and doc/attempts (core_margin).

@@ -7,8 +7,8 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH = 800
-HEIGHT = 800
+WIDTH = 640
+HEIGHT = 640
 
 
 def main(gds, png):
@@ -21,6 +21,9 @@ def main(gds, png):
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    # the kit's device cells carry a label on every pin, which would cover
+    # the drawing at this size
+    view.set_config("text-visible", "false")
     view.save_image(png, WIDTH, HEIGHT)
 
 

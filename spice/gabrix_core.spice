@@ -10,17 +10,11 @@
 * Register clock
 * ---------------------------------------------------------------------------
 Xclock clk_gated clk_reg clkb_reg vdd vss gabrix_clock_buffer
-Cclk   clk_reg  vss 20f  ; wire target of the compact layout
-Cclkb  clkb_reg vss 20f  ; wire target of the compact layout
 
 * ---------------------------------------------------------------------------
 * Shift register
 * ---------------------------------------------------------------------------
 Xregister clk_reg clkb_reg pd q_i q_q q_ib q_qb vdd vss gabrix_shift_register
-Cq_i   q_i  vss 10f  ; wire target of the compact layout
-Cq_q   q_q  vss 10f  ; wire target of the compact layout
-Cq_ib  q_ib vss 10f  ; wire target of the compact layout
-Cq_qb  q_qb vss 10f  ; wire target of the compact layout
 
 * ---------------------------------------------------------------------------
 * Output drivers
@@ -29,10 +23,6 @@ Xdriver_i  q_i  lo_i  vdd vss gabrix_driver
 Xdriver_q  q_q  lo_q  vdd vss gabrix_driver
 Xdriver_ib q_ib lo_ib vdd vss gabrix_driver
 Xdriver_qb q_qb lo_qb vdd vss gabrix_driver
-Clo_i  lo_i  vss 15f  ; wire target of the compact layout
-Clo_q  lo_q  vss 15f  ; wire target of the compact layout
-Clo_ib lo_ib vss 15f  ; wire target of the compact layout
-Clo_qb lo_qb vss 15f  ; wire target of the compact layout
 
 * ---------------------------------------------------------------------------
 * Test taps

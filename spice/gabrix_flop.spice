@@ -64,11 +64,4 @@ XMPQB q      slave  vdd    vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1  ; one of four
 XMPQC q      slave  vdd    vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1  ; one of four
 XMPQD q      slave  vdd    vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1  ; one of four
 
-* ---------------------------------------------------------------------------
-* Wire targets of the compact layout
-* ---------------------------------------------------------------------------
-Cmaster  master  vss 2f
-Cmasterb masterb vss 2f
-Cslave   slave   vss 2f
-
 .ends gabrix_flop
