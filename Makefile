@@ -7,7 +7,7 @@ CORE    := signoff/gabrix_core.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RUN_DIR := build/signoff/gabrix.sim.startup/spec/startup/tt
 
-.PHONY: run test pytest signoff layout layout-png crossings startup-mismatch clean
+.PHONY: run test pytest signoff layout layout-png plots crossings startup-mismatch clean
 
 run:
 	signoff sim $(CONFIG) startup --corner tt
@@ -30,6 +30,16 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/gabrix_core.gds doc/gabrix_core_layout.png
+
+# ---------------------------------------------------------------------------
+# Datasheet plots, from the runs of the last sign-off of signoff/gabrix.toml
+# ---------------------------------------------------------------------------
+SPEC := build/signoff/gabrix/spec
+
+plots:
+	PYTHONPATH=. $(PYTHON) benches/plot_trim.py $(SPEC)/trim doc/gabrix_trim.png
+	PYTHONPATH=. $(PYTHON) benches/plot_startup.py $(SPEC)/startup/tt/startup.dat doc/gabrix_startup.png
+	PYTHONPATH=. $(PYTHON) benches/plot_phases.py $(SPEC)/startup/tt/startup.dat doc/gabrix_phases.png
 
 # ---------------------------------------------------------------------------
 # Sweeps outside CI, results recorded in doc/design_notes.rst

@@ -21,12 +21,12 @@ Xloads lo_i lo_q lo_ib lo_qb tap_i tap_q pd vbench 0  gabrix_loads
 
 .tran 2p {stop_ns}n 0 5p uic
 .control
-save v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i)
+save v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i) v(xdut.clk)
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata lo.dat v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i)
+wrdata lo.dat v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i) v(xdut.clk)
 .endc
 """
 
@@ -39,7 +39,13 @@ def whole_run(simulator, code, ring_hz):
     simulator.run(f"lo_whole_code{code:02d}", whole_circuit(code, stop_ns, pin_v))
     waves = waveform.read(simulator.workdir / "lo.dat")
     start = (stop_ns - (CYCLES + 1) * lo_period_ns) * 1e-9
-    return measure.lo_figures(waves, simulator.vdd, start)
+    figures = measure.lo_figures(waves, simulator.vdd, start)
+
+    # a limit cycle of the restorer's duty loop swings the clk duty
+    figures["clk_duty_ripple_pct"] = measure.named(
+        "xdut.clk", measure.duty_ripple_pct, waves.time, waves["xdut.clk"],
+        simulator.vdd / 2, start)
+    return figures
 
 
 def main():
@@ -86,6 +92,7 @@ def main():
     print(f"tap_duty_pct = {figures['tap_duty_pct']:.4f}")
     print(f"tap_freq_error_pct = "
           f"{abs(figures['tap_freq_hz'] / figures['freq_hz'] - 1) * 100:.4f}")
+    print(f"clk_duty_ripple_pct = {figures['clk_duty_ripple_pct']:.4f}")
 
 
 if __name__ == "__main__":

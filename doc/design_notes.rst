@@ -751,6 +751,33 @@ Duty-loop polarity slip not seen by the restorer bench
    which power_down_current catches at 22.7 to 23.1 uA (pd_current, tt and
    ss_cold, scratch copy).
 
+Duty loop margin read from a clean clock
+   The restorer_loop bench now drives the restorer from the bias and ring at
+   the code that the lo bench's search finds. With that input the duty loop
+   kept only 37.0 degrees at ss_cold and the top code, against 111.7 degrees
+   from the clean clock of the old deck, and 67.0 at ss_hot and 74 to 82 at
+   tt and the fast corners (restorer_loop, five corners, scratch runs). The
+   whole generator at ss_cold and code 31 showed no limit cycle over 300 ns,
+   and the lo bench's peak-to-peak clk duty read 0.24 to 0.45 points at the
+   five corners. The integrator's tail went from 0.75 to 0.4 um, which
+   halves its gain: the duty loop then keeps 57.8 degrees at ss_cold and
+   83.3 at tt (restorer_loop), the restorer starts in 7.3 to 10.4 ns at tt,
+   ss_hot and ss_cold (restorer), and the clk duty at the gate's opening
+   stays within 46.6 to 49.8% there (startup, scratch copy).
+
+Front-end decks from a supply ramp, not kept
+   A version of the front-end decks that ramps the supplies from zero with
+   uic, holds ring node n1 low until 30 ns and lets the reference pin's
+   1 pF join the pin at its own level then, ran the trim bench at
+   ss_cold_high and fs_cold_high (step_max_pct 1.77 and 1.58%, 3.6 GHz
+   within 0.07 and 0.18%) and moved each code's frequency at the locked
+   corners by -0.23 to +0.16%, because today's figures are taken 1 ns after the ring leaves its
+   operating point (trim at five corners, scratch runs). It made each code
+   of the trim bench take 10 to 17 s in place of 4 to 7 s, 2.5 times the
+   trim, lo and model search time, which the whole sign-off cannot carry
+   within its time limit together with the extracted core. It was not
+   kept, and the cold, high-supply operating point stays open.
+
 3.3 Core layout redrawn as compact cells
 ----------------------------------------
 

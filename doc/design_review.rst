@@ -263,6 +263,23 @@ pending list in ``signoff/pending``.
      - One sg13g2_inv_16 from a 20 ps source, at 1.15 times the top ring
        frequency of each corner (4.14 GHz, 3.22 GHz at the low supply).
      - ``core_phase`` bench at every corner.
+   * - RV14
+     - restorer_loop drove the restorer from a clean clock through a copy of
+       the tap buffer. With the ring's own tap at ss_cold and the top code
+       the duty loop had oscillated (period near 21 ns, clk duty 40 to 54%)
+       while the bench read 66 degrees, so restorer_stability was an upper
+       bound where the ring's edges are slow.
+     - serious
+     - restorer_loop is a command bench. It finds the trim code with the lo
+       bench's search and drives the restorer from the bias and ring at that
+       code, each loop opened by a series injection at its running point. It
+       read 37.0 degrees for the duty loop at ss_cold (111.7 from the clean
+       clock), so the integrator's tail current was halved, which gives
+       57.8 degrees there and 83.3 at tt, with restorer start-up still
+       within 10.4 ns. The lo bench prints the peak-to-peak clk duty over
+       its window.
+     - ``restorer_loop`` bench at every corner (restorer_stability) and the
+       ``lo`` bench at every corner (clk_duty_ripple, at most 2 points).
    * - RV16
      - With the wire of a compact layout as loads the register ran at ss_hot
        only at 2.8 GHz with a duty of 22.56%.

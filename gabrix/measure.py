@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# measure.py : LO frequency, duty, phase, overlap and sequence
+# measure.py : LO, clock duty and loop gain measurements
 # ---------------------------------------------------------------------------
 from itertools import combinations
 
@@ -10,6 +10,8 @@ TAP               = "tap_i"
 SETTLED_PERIODS   = 5
 SETTLED_TOLERANCE = 0.01
 GATE_PERIODS      = 4
+RIPPLE_PERIODS    = 2
+DRIFT_ORDER       = 3
 
 # Two phases may be high together for an eighth of the cycle at most. A
 # register stuck at 1100 overlaps adjacent phases by a quarter period less
@@ -348,3 +350,120 @@ def gate_duty(time, clk, enable, vdd, periods=GATE_PERIODS):
             f"{periods} needed")
     first = duties[:periods]
     return 100.0 * float(first.min()), 100.0 * float(first.max())
+
+
+# ---------------------------------------------------------------------------
+# Clock duty over a window
+# ---------------------------------------------------------------------------
+
+def duty_ripple_pct(time, values, level, start=0.0):
+    """Largest minus smallest duty of the whole periods after start, in points.
+
+    A limit cycle of a duty loop swings the duty from period to period, which
+    the mean duty hides.
+    """
+    duties = duty_cycles(time, values, level, start)
+    if duties.size < RIPPLE_PERIODS:
+        raise MeasureError(
+            f"{duties.size} whole periods after {start:.4e} s, "
+            f"at least {RIPPLE_PERIODS} are needed")
+    return 100.0 * float(duties.max() - duties.min())
+
+
+# ---------------------------------------------------------------------------
+# Loop gain from injected tones
+# ---------------------------------------------------------------------------
+
+def tone_phasors(time, values, frequencies, start, stop, step):
+    """Complex amplitude of each tone in values over [start, stop].
+
+    The signal is put on a uniform grid and fitted by weighted least squares
+    to all tones at once, with a cubic drift, so tones closer than the
+    window resolves stay apart and a loop still settling does not leak into
+    the lowest tones. The Hann weight keeps the switching
+    ripple, which is no multiple of the tones, out of them. Over a single
+    period a tone looks too much like the drift, so the window must hold at
+    least two periods of the lowest tone.
+    """
+    time, values = samples(time, values)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size == 0 or np.any(frequencies <= 0):
+        raise MeasureError("tone frequencies must be a list of positive numbers")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(
+            f"window {start:.4e} to {stop:.4e} s is not inside the samples, "
+            f"{time[0]:.4e} to {time[-1]:.4e} s")
+    if frequencies.min() * (stop - start) < 2:
+        raise MeasureError(
+            f"window of {stop - start:.4e} s holds under two periods of "
+            f"{frequencies.min():.4e} Hz")
+    if 2 * frequencies.max() * step >= 1:
+        raise MeasureError(f"grid step {step:.4e} s is too coarse for the highest tone")
+
+    grid = np.arange(start, stop, step)
+    span = (grid - start) / (stop - start)
+    weight = np.sin(np.pi * span)  # square root of the Hann weight
+    angle = 2 * np.pi * np.outer(grid - start, frequencies)
+    drift = [(span - 0.5) ** power for power in range(DRIFT_ORDER + 1)]
+    columns = np.column_stack(drift + [np.cos(angle), np.sin(angle)])
+    fit, _, rank, _ = np.linalg.lstsq(columns * weight[:, None],
+                                      np.interp(grid, time, values) * weight,
+                                      rcond=None)
+    if rank < columns.shape[1]:
+        raise MeasureError("tones are not separable over the window")
+    count, first = frequencies.size, DRIFT_ORDER + 1
+    return fit[first:first + count] - 1j * fit[first + count:]
+
+
+def loop_gain(returned, forward):
+    """Loop gain at each tone of a series injection, -returned/forward."""
+    returned = np.asarray(returned, dtype=complex)
+    forward = np.asarray(forward, dtype=complex)
+    if returned.shape != forward.shape or np.any(forward == 0):
+        raise MeasureError("returned and forward phasors must match and be non-zero")
+    return -returned / forward
+
+
+def from_minus_180(degrees):
+    return 180.0 - abs((degrees + 180.0) % 360.0 - 180.0)
+
+
+def phase_margin(frequencies, gains):
+    """Phase margin in degrees and its crossover from loop gains at ascending tones.
+
+    Each crossing of |T| through 1, either way, is found by log
+    interpolation between the tones around it, with the phase taken along
+    the shorter arc, and the margin is the smallest distance of the phase
+    from -180 degrees at any of them. A loop measured with another loop
+    closed can cross more than once. Where |T| is under 1 at the lowest
+    tone, a crossing below the tones cannot be ruled out, so the phase
+    there counts too, with a crossover extrapolated at -20 dB per decade; it
+    is a lower bound where the lag grows with frequency. Returns the margin,
+    its crossover and whether that is the lowest tone's.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    if frequencies.ndim != 1 or frequencies.size < 2 or gains.shape != frequencies.shape:
+        raise MeasureError("at least two tones, each with one gain, are needed")
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("tone frequencies must ascend")
+    if not np.all(np.isfinite(gains)) or np.any(gains == 0):
+        raise MeasureError("loop gains must be finite and non-zero")
+
+    magnitude = np.abs(gains)
+    phase = np.degrees(np.unwrap(np.angle(gains)))
+    found = []
+    if magnitude[0] < 1:
+        found.append((from_minus_180(phase[0]), frequencies[0] * magnitude[0], True))
+    for k in np.flatnonzero((magnitude[:-1] >= 1) != (magnitude[1:] >= 1)):
+        share = np.log(magnitude[k]) / np.log(magnitude[k] / magnitude[k + 1])
+        crossover = np.exp(np.log(frequencies[k])
+                           + share * np.log(frequencies[k + 1] / frequencies[k]))
+        angle = phase[k] + share * (phase[k + 1] - phase[k])
+        found.append((from_minus_180(angle), crossover, False))
+    if not found:
+        raise MeasureError(
+            f"loop gain is {magnitude[-1]:.3g} at the highest tone, "
+            f"{frequencies[-1]:.4e} Hz, and never falls through 1")
+    margin, crossover, lowest = min(found, key=lambda item: item[0])
+    return float(margin), float(crossover), lowest

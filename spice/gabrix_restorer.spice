@@ -102,11 +102,12 @@ XCT   fcb   vss    cap_cmim w=4.7u l=4.7u                      ; as fc
 * integrator: a pmos pair into an nmos mirror, its capacitor from dl to
 * the mirror node d1. The next stage reads dl against d1, so the
 * capacitor holds the correction, and shorting it holds the mid-point.
-* Its gain is a quarter of what a clean 2.5 GHz input allows: the ring's
+* Its gain is an eighth of what a clean 2.5 GHz input allows: the ring's
 * own tap at ss_cold and the top code has slow edges, which raise the
-* duty's sensitivity to the stage input, and at the larger gain the loop
-* oscillated there with the clk duty between 40 and 54%.
-XAT   ta    bp     vdd  vdd  sg13_lv_pmos w=0.75u l=1u    ng=1 ; tail, about 0.65 uA at tt
+* duty's sensitivity to the stage input. At four times this gain the loop
+* oscillated there with the clk duty between 40 and 54%, and at twice it
+* the loop kept only 37 degrees of margin.
+XAT   ta    bp     vdd  vdd  sg13_lv_pmos w=0.4u  l=1u    ng=1 ; tail, about 0.3 uA at tt
 XA1   d1    fcb    ta   vdd  sg13_lv_pmos w=4u    l=0.5u  ng=2 ; pair, weak inversion
 XA2   dl    fc     ta   vdd  sg13_lv_pmos w=4u    l=0.5u  ng=2 ; pair, clk duty high lowers dl
 XAL1  d1    d1     vss  vss  sg13_lv_nmos w=0.5u  l=0.5u  ng=1 ; mirror, small so its pole stays far out

@@ -5,9 +5,9 @@ import numpy as np
 import pytest
 
 from gabrix.measure import (
-    MeasureError, crossings, duty_cycles, frequency, lo_figures, overlap_s,
-    gate_duty, phase_error_deg, phase_lag_deg, release_time, startup_figures,
-    transition_s)
+    MeasureError, crossings, duty_cycles, duty_ripple_pct, frequency, lo_figures,
+    loop_gain, overlap_s, gate_duty, phase_error_deg, phase_lag_deg, phase_margin,
+    release_time, startup_figures, tone_phasors, transition_s)
 from gabrix.waveform import Waveforms
 
 VDD     = 1.2
@@ -372,3 +372,138 @@ def test_gate_duty_without_enable_raises():
     time = grid(6e-9)
     with pytest.raises(MeasureError):
         gate_duty(time, clock_wave(time, 0.5), np.zeros(time.size), VDD)
+
+
+# ---------------------------------------------------------------------------
+# Clock duty ripple
+# ---------------------------------------------------------------------------
+
+def clock_duties(time, duties, begin=0.2e-9):
+    rises = begin + CLOCK * np.arange(len(duties) + 1)
+    falls = rises[:-1] + np.asarray(duties) * CLOCK
+    return wave(time, rises, falls)
+
+
+def test_duty_ripple_of_a_swinging_clock():
+    time = grid(30 * CLOCK)
+    duties = 0.5 + 0.04 * np.sin(2 * np.pi * np.arange(24) / 12)
+    clk = clock_duties(time, duties)
+    assert duty_ripple_pct(time, clk, LEVEL) == pytest.approx(
+        100 * (duties.max() - duties.min()), abs=0.05)
+
+
+@pytest.mark.parametrize("duties", [(0.47, 0.53), (0.53, 0.47)])
+def test_duty_ripple_both_orders(duties):
+    time = grid(30 * CLOCK)
+    clk = clock_duties(time, [0.5] * 8 + list(duties) + [0.5] * 8)
+    assert duty_ripple_pct(time, clk, LEVEL) == pytest.approx(6.0, abs=0.05)
+
+
+def test_duty_ripple_after_start():
+    time = grid(30 * CLOCK)
+    clk = clock_duties(time, [0.3] * 4 + [0.49, 0.51] * 8)
+    assert duty_ripple_pct(time, clk, LEVEL, start=4 * CLOCK) == pytest.approx(2.0, abs=0.05)
+
+
+def test_duty_ripple_of_bad_clock_raises():
+    time = grid(30 * CLOCK)
+    clk = clock_duties(time, [0.5] * 20)
+    with pytest.raises(MeasureError):
+        duty_ripple_pct(time, np.zeros_like(time), LEVEL)
+    garbled = clk.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        duty_ripple_pct(time, garbled, LEVEL)
+    with pytest.raises(MeasureError):
+        duty_ripple_pct(time, clk[:-5], LEVEL)
+    with pytest.raises(MeasureError):
+        duty_ripple_pct(time, clk, LEVEL, start=19.5 * CLOCK)
+
+
+# ---------------------------------------------------------------------------
+# Loop gain
+# ---------------------------------------------------------------------------
+
+TONES = np.array([10e6, 15e6, 25e6, 35e6, 50e6, 70e6])
+SPAN  = 200e-9
+
+
+def toned(phasors, ripple=0.2, drift=4e-3):
+    """Tones on an offset, a slow drift and a switching ripple at no tone multiple."""
+    time = np.arange(0.0, 300e-9 + 1e-12, 5e-12)
+    values = 0.6 + drift * (time / 300e-9) ** 2 + ripple * np.sin(2 * np.pi * 2.7083e9 * time)
+    for phasor, tone in zip(phasors, TONES):
+        values += np.real(phasor * np.exp(2j * np.pi * tone * (time - 100e-9)))
+    return time, values
+
+
+def test_tone_phasors_known_tones():
+    phasors = 1e-3 * np.array([1.5, 2j, -0.5, 1 - 1j, 0.3j, -2])
+    time, values = toned(phasors)
+    found = tone_phasors(time, values, TONES, 100e-9, 100e-9 + SPAN, 10e-12)
+    assert np.abs(found - phasors) == pytest.approx(np.zeros(TONES.size), abs=2e-6)
+
+
+def test_tone_phasors_bad_input_raises():
+    time, values = toned(np.full(TONES.size, 1e-3))
+    garbled = values.copy()
+    garbled[1000] = np.inf
+    with pytest.raises(MeasureError):
+        tone_phasors(time, garbled, TONES, 100e-9, 100e-9 + SPAN, 10e-12)
+    with pytest.raises(MeasureError):
+        tone_phasors(time, values[:-1], TONES, 100e-9, 100e-9 + SPAN, 10e-12)
+    with pytest.raises(MeasureError):
+        tone_phasors(time, values, TONES, 200e-9, 400e-9, 10e-12)
+    with pytest.raises(MeasureError):
+        tone_phasors(time, values, [], 100e-9, 100e-9 + SPAN, 10e-12)
+    with pytest.raises(MeasureError, match="two periods"):
+        tone_phasors(time, values, [5e6], 100e-9, 100e-9 + SPAN, 10e-12)
+
+
+def test_loop_gain_of_series_injection():
+    assert loop_gain([-2 + 1j], [1.0]) == pytest.approx([2 - 1j])
+    with pytest.raises(MeasureError):
+        loop_gain([1.0], [0.0])
+
+
+def polar(magnitude, degrees):
+    return magnitude * np.exp(1j * np.radians(degrees))
+
+
+def test_phase_margin_at_crossover():
+    gains = [polar(4, -95), polar(2, -110), polar(0.5, -130)]
+    margin, crossover, below = phase_margin([10e6, 20e6, 40e6], gains)
+    assert margin == pytest.approx(60.0, abs=1e-9)
+    assert crossover == pytest.approx(np.sqrt(20e6 * 40e6), rel=1e-9)
+    assert not below
+
+
+def test_phase_margin_past_minus_180_is_small():
+    gains = [polar(4, -150), polar(2, -170), polar(0.5, -200)]
+    margin, _, _ = phase_margin([10e6, 20e6, 40e6], gains)
+    assert margin == pytest.approx(5.0, abs=1e-9)
+
+
+def test_phase_margin_takes_worst_crossing():
+    gains = [polar(0.5, 120), polar(2, -160), polar(2, -90), polar(0.5, -90)]
+    margin, crossover, below = phase_margin([10e6, 20e6, 40e6, 80e6], gains)
+    assert margin == pytest.approx(20.0, abs=1e-9)
+    assert crossover == pytest.approx(np.sqrt(10e6 * 20e6), rel=1e-9)
+    assert not below
+
+
+def test_phase_margin_below_lowest_tone():
+    gains = [polar(0.5, -100), polar(0.25, -120)]
+    margin, crossover, below = phase_margin([10e6, 20e6], gains)
+    assert margin == pytest.approx(80.0, abs=1e-9)
+    assert crossover == pytest.approx(5e6, rel=1e-9)
+    assert below
+
+
+def test_phase_margin_undecided_raises():
+    with pytest.raises(MeasureError, match="never falls"):
+        phase_margin([10e6, 20e6], [polar(4, -95), polar(2, -110)])
+    with pytest.raises(MeasureError):
+        phase_margin([20e6, 10e6], [polar(4, -95), polar(0.5, -110)])
+    with pytest.raises(MeasureError):
+        phase_margin([10e6, 20e6], [polar(4, -95), np.nan])
