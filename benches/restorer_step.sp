@@ -3,8 +3,9 @@ Gabrix restorer duty loop step response
 * restorer_step.sp : duty loop response to a trip-point step
 * ---------------------------------------------------------------------------
 
-* The restorer runs from the same 3.6 GHz input as restorer_loop (2.5 GHz
-* on 1.08 V). At 100 ns, once the duty loop has settled, a 0.6 uA current
+* The restorer runs from a clean 3.6 GHz clock through a copy of the tap
+* buffer (2.5 GHz on 1.08 V), so its figures are those of clean edges. At
+* 100 ns, once the duty loop has settled, a 0.6 uA current
 * is drawn from the stage input, a trip-point offset of about 36 mV through
 * the feedback resistor, which moves the clk duty at once; the duty loop
 * then brings it back. The clk duty is read from a bench low-pass of clk

@@ -778,6 +778,18 @@ Front-end decks from a supply ramp, not kept
    within its time limit together with the extracted core. It was not
    kept, and the cold, high-supply operating point stays open.
 
+Sign-off run over its time budget, open
+   .ci/run took 3651 s on a clean clone of commit 1201116 with 8 cores,
+   while one scratch simulation of two cores ran beside it. The specification
+   rows of the generator took 2807 s and its three planted faults 785 s.
+   The startup bench took 680 to 944 s a corner on the extracted core (4 to
+   7 minutes on the schematic before), the 20 phase samples 150 to 230 s
+   each, the model bench 320 to 390 s a corner and again under the
+   trim-weight fault, and the absent_reference bench 880 s, which started
+   last because its rows come last. The startup and absent_reference decks
+   spend their first 100 ns in power-down at the 5 ps largest step, which
+   is the first place to save.
+
 3.3 Core layout redrawn as compact cells
 ----------------------------------------
 
