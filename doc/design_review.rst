@@ -280,6 +280,16 @@ pending list in ``signoff/pending``.
        its window.
      - ``restorer_loop`` bench at every corner (restorer_stability) and the
        ``lo`` bench at every corner (clk_duty_ripple, at most 2 points).
+   * - RV15
+     - The fall-to-rise lead comes from a falling path that is mostly NMOS,
+       so it grows on fs silicon and shrinks on sf. At fs, 85 C and 1.08 V
+       the duty falls to about 22.75% at the top code.
+     - moderate
+     - Not fixed yet. The lead must be set within each device type, so that
+       the falling and rising paths hold the same mix of NMOS-driven and
+       PMOS-driven stages.
+     - ``make crossings`` (core at the skewed crossings); the miss stands in
+       signoff/pending (crossing-fs-hot-low-duty).
    * - RV16
      - With the wire of a compact layout as loads the register ran at ss_hot
        only at 2.8 GHz with a duty of 22.56%.
