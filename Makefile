@@ -46,7 +46,7 @@ plots:
 # ---------------------------------------------------------------------------
 CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives
 SKEWED    := sf_typ,fs_typ,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high
-RELEASES  := 100.000,100.035,100.070,100.105,100.140,100.175,100.210,100.245
+RELEASES  := 26.000,26.035,26.070,26.105,26.140,26.175,26.210,26.245
 
 # The core runs from a bench clock 1.15 times the top ring frequency: 3.6 GHz
 # where the trim reaches it, the top code where slow or skewed silicon meets

@@ -8,11 +8,11 @@ Gabrix reference removed while enabled, then a power-down cycle
 * ---------------------------------------------------------------------------
 * Sequence
 * ---------------------------------------------------------------------------
-.param release_ns  = 100
-.param lost_ns     = 140
-.param restored_ns = 160
-.param pd_high_ns  = 175
-.param restart_ns  = 195
+.param release_ns  = 26
+.param lost_ns     = 66
+.param restored_ns = 86
+.param pd_high_ns  = 101
+.param restart_ns  = 121
 
 * ---------------------------------------------------------------------------
 * Supplies, reference and power-down
@@ -24,8 +24,7 @@ Vdd    vdd    0  pwl(0 0 1n {vdd})
 Vbench vbench 0  pwl(0 0 1n {vdd})
 Iref   0 iref pwl(0 10u {lost_ns*1n} 10u {lost_ns*1n+1n} 0 {restored_ns*1n} 0 {restored_ns*1n+1n} 10u)
 Rsrc   iref 0 10Meg
-Csrc   iref 0 1p
-.ic v(iref)=0.62
+Xcap   iref 0 gabrix_pin_capacitance join_ns=25
 Vpd    pd_source 0 pwl(0 {vdd} {release_ns*1n} {vdd} {release_ns*1n+50p} 0
 +                      {pd_high_ns*1n} 0 {pd_high_ns*1n+50p} {vdd}
 +                      {restart_ns*1n} {vdd} {restart_ns*1n+50p} 0)
@@ -34,7 +33,7 @@ Xtrim  trim0 trim1 trim2 trim3 trim4 vbench 0  gabrix_trim_typical
 Xdut   iref pd trim0 trim1 trim2 trim3 trim4 lo_i lo_q lo_ib lo_qb tap_i tap_q vdd 0  gabrix
 Xloads lo_i lo_q lo_ib lo_qb tap_i tap_q pd vbench 0  gabrix_loads
 
-.tran 2p 275n 0 5p uic
+.tran 2p 201n 0 5p uic
 .control
 save v(pd) v(iref) v(lo_i) v(lo_q) v(lo_ib) v(lo_qb)
 run

@@ -12,6 +12,32 @@ Csrc   iref vss   1p
 .ends gabrix_reference
 
 * ---------------------------------------------------------------------------
+* Reference pin capacitance, joined once the pin has settled
+* ---------------------------------------------------------------------------
+* Through the iref diode the 1 pF settles with a time constant of about
+* 32 ns, so a bench that ramps its supplies would hold pd for 100 ns. Until
+* join_ns the capacitor follows a copy of the pin instead, and the bare pin
+* settles in a few nanoseconds. It then joins the pin at the pin's level.
+.subckt gabrix_pin_capacitance iref vss join_ns=20
+Csrc   pin_cap  vss      1p
+Ecopy  pin_copy vss      iref vss  1
+Vcopy  copy_on  vss      pwl(0 1 {join_ns*1n} 1 {join_ns*1n+10p} 0)
+Vjoin  join_on  vss      pwl(0 0 {join_ns*1n} 0 {join_ns*1n+10p} 1)
+Scopy  pin_copy pin_cap  copy_on vss  pin_switch
+Sjoin  iref     pin_cap  join_on vss  pin_switch
+.model pin_switch sw vt=0.5 ron=1 roff=1e12
+.ends gabrix_pin_capacitance
+
+* ---------------------------------------------------------------------------
+* Reference for a supply-ramp start, 10 uA through 10 Meg and 1 pF
+* ---------------------------------------------------------------------------
+.subckt gabrix_reference_joined iref vss join_ns=20
+Iref   vss  iref  dc 10u
+Rsrc   iref vss   10Meg
+Xcap   iref vss   gabrix_pin_capacitance join_ns={join_ns}
+.ends gabrix_reference_joined
+
+* ---------------------------------------------------------------------------
 * Trim word through kit buffers
 * ---------------------------------------------------------------------------
 .subckt gabrix_trim_word trim0 trim1 trim2 trim3 trim4 vdd vss

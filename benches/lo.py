@@ -13,8 +13,8 @@ SETTLE_NS    = 45.0
 CYCLES       = 25
 
 
-def whole_circuit(code, stop_ns, pin_v):
-    return front.stimulus(code, RELEASE_NS, pin_v) + f"""
+def whole_circuit(code, stop_ns):
+    return front.stimulus(code, RELEASE_NS) + f"""
 .include {front.ROOT}/spice/gabrix.spice
 Xdut   iref pd trim0 trim1 trim2 trim3 trim4 lo_i lo_q lo_ib lo_qb tap_i tap_q vdd 0  gabrix
 Xloads lo_i lo_q lo_ib lo_qb tap_i tap_q pd vbench 0  gabrix_loads
@@ -35,8 +35,7 @@ def whole_run(simulator, code, ring_hz):
     """Whole generator at one code, and its figures after settling."""
     lo_period_ns = 1e9 * front.LO_PER_RING / ring_hz
     stop_ns = RELEASE_NS + SETTLE_NS + (CYCLES + 2) * lo_period_ns
-    pin_v = front.reference_pin_v(simulator, code)
-    simulator.run(f"lo_whole_code{code:02d}", whole_circuit(code, stop_ns, pin_v))
+    simulator.run(f"lo_whole_code{code:02d}", whole_circuit(code, stop_ns))
     waves = waveform.read(simulator.workdir / "lo.dat")
     start = (stop_ns - (CYCLES + 1) * lo_period_ns) * 1e-9
     figures = measure.lo_figures(waves, simulator.vdd, start)

@@ -36,12 +36,9 @@ def ring_period_ps(simulator, code, vdd, temp, label):
     The corner header sets vdd and the temperature first, and the .param and
     .temp lines of the deck override them.
     """
-    deck = (f".param vdd={vdd}\n.temp {temp}\n"
-            + front.front_end_deck(code, vdd, front.SETTLED_NS))
-    found = simulator.run(f"model_{label}_code{code:02d}", deck, expect=["ring_period"])
-    if found["ring_period"] <= 0:
-        raise SimulationError(f"code {code} at {label}: ring period {found['ring_period']} s")
-    return 1e12 * found["ring_period"]
+    period = front.ring_period(simulator, f"model_{label}_code{code:02d}", code, vdd,
+                               front.SETTLED_NS, f".param vdd={vdd}\n.temp {temp}\n")
+    return 1e12 * period
 
 
 def inward(value, middle, step):
@@ -57,8 +54,7 @@ def transistor_run(simulator, code, lo_hz):
     """Settled I frequency, first LO edge after release and Q lag error."""
     lo_period_ns = 1e9 / lo_hz
     stop_ns = lo.RELEASE_NS + SETTLE_NS + (CYCLES + 1) * lo_period_ns
-    pin_v = front.reference_pin_v(simulator, code)
-    simulator.run(f"model_whole_code{code:02d}", lo.whole_circuit(code, stop_ns, pin_v))
+    simulator.run(f"model_whole_code{code:02d}", lo.whole_circuit(code, stop_ns))
 
     waves = waveform.read(simulator.workdir / "lo.dat")
     level = simulator.vdd / 2

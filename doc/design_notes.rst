@@ -821,3 +821,130 @@ Estimated loads left in the drawn block
    core and its flop lost them, the generator's benches simulate the
    extracted core, and LVS of the drawn core passes against the real
    schematic (gabrix_core, lvs).
+
+4. Fourth build
+===============
+
+The failures below were met while the sign-off time was cut and the
+findings of the review of the second build on skewed process and cold
+supply were repaired. Every figure names the bench and corner of the run,
+on the extracted core.
+
+4.1 Benches
+-----------
+
+Reference pin held for 100 ns
+   The startup, power and absent_reference decks held pd for 100 ns while
+   the reference pin's 1 pF settled through about 32 kOhm, and the lo and
+   model benches started the pin at the level of an operating point of the
+   bias alone. That level sagged by about 29 mV while the gate line charged
+   and came back with a time constant of about 34 ns, so the LO period
+   still fell by 0.4% over the lo window at tt (lo, tt, sign-off run of
+   commit 1201116). The 1 pF now follows a copy of the bare pin and then
+   joins the pin at its own level (gabrix_reference_joined in the bench
+   fixture). The bare pin settles within 0.5 mV in 25 ns at tt, ss_cold and
+   ff_hot (scratch power-down deck), so the startup, power and
+   absent_reference decks join it at 25 ns and release pd at 26 ns, and the
+   lo and model benches join it 1 ns before their release at 20 ns. The LO
+   period now moves by 0.06% over the window at tt. The whole generator
+   runs 0.41 to 0.52% faster than the search decks at tt, ss_cold, ss_hot
+   and ff_hot, which the sagging pin had hidden, and at tt the lo bench now
+   takes the next code down in a second whole run (lo). Start-up reads 24.6
+   ns at tt and 36.3 ns at ss_cold (startup), the enabled power 3.751 mW and
+   the restart after a lost reference 48.6 ns (power and absent_reference,
+   tt, before the enable latch of 4.2).
+
+Start-up bench ran on after its figures settled
+   The startup deck now stops 55 ns after release where the clock gate
+   opened within 40 ns of it, which leaves at least ten LO cycles at the
+   slow corners for the settled period, and runs on to 92 ns otherwise, so
+   that a start-up up to the 80 ns limit is still read. At tt it simulates
+   81 ns in place of 192 ns.
+
+Phase bench simulated the release counter
+   The release counter decides only when the clock gate opens. The phase
+   bench now raises a bench flag 10 ns after release, once the restorer has
+   settled at tt, through the wake block's retiming flop and latches, and
+   stops at 30 ns in place of 40 ns. Each sample takes 7480 time steps in
+   place of 9955 (phase, tt, samples 1 and 2). The mismatch draws follow the
+   order of the netlist, so every sample moved with the change.
+
+Front-end operating point at cold and high supply
+   ngspice found no operating point for the enabled restorer at 21 of the
+   32 codes at ss_cold_high, and after gmin and source stepping it went on
+   to its default transient search, which failed there after a few
+   seconds. At fs_cold_high every code converged with the present cells.
+   The front-end decks now turn that search off (optran with a zero step),
+   so a failed operating point ends after the default counts of gmin and
+   source stepping. Where it fails, or no ring period is printed, the same
+   deck runs again with the restorer on its own supply, which starts at
+   half of vdd, where its operating point converges, and ramps to vdd by the
+   ring's release at 0.1 ns. The bias and ring still start from their
+   operating point, which the restorer cannot move, because it meets the
+   ring only through its coupling capacitor. A fallback that fails too stops
+   the bench. A ramp of the whole deck cannot reproduce the ring's start,
+   since the ring's clamps do not hold it in a transient: with n1 held low
+   until release it gave 1.05% less at tt, code 0, 1 ns after release, and a
+   restorer supply ramped from zero gave 0.16% less at tt, code 31 (scratch
+   decks).
+
+   ========  ====  ==========  ==========  ==========  ==========
+   Corner    Code  1 ns, op    1 ns, ramp  10 ns, op   10 ns, ramp
+                   (GHz)       (GHz)       (GHz)       (GHz)
+   ========  ====  ==========  ==========  ==========  ==========
+   tt        0     2.664867    2.664521    2.658019    2.658072
+   tt        31    3.742553    3.742629    3.739961    3.741727
+   ss_cold   0     1.956299    1.956045    1.951548    1.951581
+   ss_cold   31    2.710430    2.710438    2.708339    2.708871
+   ========  ====  ==========  ==========  ==========  ==========
+
+   The two forms agree within 0.047% at these points and within 0.042% at
+   the 11 codes where both run at ss_cold_high (scratch decks). The trim
+   bench now runs at both crossings, and at tt its figures are unchanged
+   code for code (trim, scratch runs).
+
+   ============  ============  =========  =========  ================  ===========
+   Crossing      step_max_pct  f_min_ghz  f_max_ghz  target_error_pct  target_code
+   ============  ============  =========  =========  ================  ===========
+   ss_cold_high  1.7756        2.52387    3.66790    0.2231            29
+   fs_cold_high  1.6221        2.86967    4.10071    0.1244            17
+   ============  ============  =========  =========  ================  ===========
+
+   Above code 20 at ss_cold_high the steps alternate between 0.67 and
+   1.06%. The ring period jumps by about 0.7 ps when the restorer reaches
+   full swing, which falls inside the 1 ns window at a period that varies
+   with code, and codes that run from the full operating point show the
+   same jump.
+
+4.2 Wake block
+--------------
+
+Short first register pulse at ss_cold
+   With the reference pin settled at release, the whole generator at
+   ss_cold and code 31 ran one register edge and lost the token (lo and
+   model, ss_cold). A probe of the same deck showed the enable rising
+   153 ps after clk fell, 39 ps before the next rise. The enable flop's
+   slave fell through a gate that clkb's 80 ps edge opened slowly, and its Q
+   rose through the split weak pull-up that the register needs for its
+   lead. The first gated pulse was 149 ps against 187 ps and clk_reg's
+   123 ps, and the flop of the next phase missed the token. The retiming
+   now keeps one flop on the falling edge, and two latches
+   (gabrix_enable_latch) pass its output on, the first while clk is high
+   and the gate's own from the next fall, with a 3 um pull-up into the
+   gate. The generator then runs 25 of 25 LO cycles at ss_cold and 26 at
+   ss_hot with a clk duty ripple of 0.51 and 0.44 point (lo), and the clk
+   duty of the first periods after the gate opens is 47.5% at ss_hot, where
+   it was 46.6% (startup). The enable still comes 145 to 149 ps after the
+   fall and 40 ps before the next rise at ss_hot and ss_cold (startup, code
+   26), because the latch's own delay behind clk's slow edge is as long as
+   the flop's. That margin stays open.
+
+Duty loop rang with more clock load
+   A first form of the repair kept a second flop before the latches, which
+   loaded clk and clkb with about 3.4 um more gate each. The duty loop then
+   rang at ss_cold with a period of about 28 ns between 44.7 and 47.2% of
+   clk duty (clk_duty_ripple 2.56 points, lo, ss_cold), where with one flop
+   it settles to 0.51 point. The restorer_loop bench loads clk and clkb
+   with 10 fF estimates, below the wake block's real load, so its margin at
+   ss_cold is read with a lighter load than the generator's. That stays
+   open.

@@ -216,12 +216,17 @@ pending list in ``signoff/pending``.
      - The ripple counter's last bit changed at an uncontrolled phase, so the
        enable could cut the first register clock pulse short.
      - serious
-     - The terminal count is retimed by two flops on the falling clk edge,
-       so that the enable changes one clock-to-q after clk falls and has
-       settled well before the next rising edge.
-     - ``startup`` bench at every corner and ``make startup-mismatch``
-       (20 mismatch samples, all correct; the eight pd release times give
-       one result, because the ring starts from the release edge).
+     - The terminal count is retimed by a flop on the falling clk edge and
+       passed on by two latches, one open while clk is high and the gate's
+       own open while clk is low, so that the enable changes only while clk
+       is low. The second flop of the first form took the enable from its
+       slave 153 ps after the fall at ss_cold, and the short first pulse
+       lost the token there (lo, ss_cold). The enable still comes 40 ps
+       before the next rise at ss_hot and ss_cold, which stays open.
+     - ``startup`` bench at every corner, the ``lo`` bench at ss_cold and
+       ss_hot (25 and 26 of 25 cycles) and ``make startup-mismatch``
+       (20 mismatch samples; the eight pd release times give one result,
+       because the ring starts from the release edge).
    * - RP3
      - An .ac loop gain at a saturated operating point proves nothing.
      - moderate
@@ -235,6 +240,17 @@ pending list in ``signoff/pending``.
      - The whole run aims at 30 minutes of wall time on 8 cores and never
        passes 45. Long sweeps are make targets.
      - The time that ``.ci/run`` prints.
+   * - Cold op
+     - The trim bench's front-end decks found no operating point for the
+       enabled restorer at ss_cold_high and fs_cold_high, so the trim bench
+       stopped there.
+     - moderate
+     - ngspice's transient search after a failed operating point is turned
+       off, and where the point fails the deck runs again with the
+       restorer's supply ramped from half of vdd, the bias and ring still
+       at their operating point. The two forms agree within 0.047%.
+     - ``make crossings`` (trim at ss_cold_high and fs_cold_high, step_max_pct
+       1.78 and 1.62%).
    * - RV11
      - Every flop device sat in its own slot with its nets on channel tracks,
        so the drawn core extracted 34 and 35 fF on the register clocks and

@@ -20,6 +20,14 @@ SETTLED_NS      = 10.0
 RISES           = 8
 WINDOW_NS       = 6.5
 
+# Where ngspice finds no operating point for the enabled restorer, its
+# supply starts at this fraction of vdd, where its gain is low and the
+# point converges, and ramps up until the ring's release. A ramp from zero
+# left the stage input below its trip point for the first nanoseconds,
+# which loaded the tap differently and moved the 1 ns figure by 0.16% at
+# tt and the top code.
+RESTORER_START  = 0.5
+
 
 PARAM = re.compile(r"^\.param\s+([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
@@ -61,63 +69,69 @@ def trim_bits(code):
     return " ".join(f"bit{bit}={(code >> bit) & 1}" for bit in range(5))
 
 
-def stimulus(code, release_ns=None, pin_v=0.62):
+def stimulus(code, release_ns=None):
     """Supplies, reference, power-down and trim word for a bench.
 
     With no release time, pd is low from the start. With one, the supplies
     ramp up from zero with pd high, as at power-up, and the deck must run
     its transient with uic, because the power-down operating point of the
     whole generator does not converge at tt and ss_cold. The reference pin
-    then starts at pin_v, which should be its settled level at the corner.
+    then settles without its 1 pF, which joins it 1 ns before release.
     """
     if release_ns is None:
         supplies = "Vdd    vdd    0  {vdd}\nVbench vbench 0  {vdd}"
+        reference = "Xref   iref 0  gabrix_reference"
         power_down = "Vpd    pd_source 0  dc 0\nXpd    pd pd_source vbench 0  sg13g2_buf_1"
     else:
-        supplies = ("Vdd    vdd    0  pwl(0 0 1n {vdd})\n"
-                    "Vbench vbench 0  pwl(0 0 1n {vdd})\n"
-                    f".ic v(iref)={pin_v}")
+        supplies = "Vdd    vdd    0  pwl(0 0 1n {vdd})\nVbench vbench 0  pwl(0 0 1n {vdd})"
+        reference = f"Xref   iref 0  gabrix_reference_joined join_ns={release_ns - 1}"
         power_down = f"Xpd    pd vbench 0  gabrix_pd_control release_ns={release_ns}"
     return f"""
 .include {ROOT}/benches/fixture.spice
 {supplies}
-Xref   iref 0  gabrix_reference
+{reference}
 {power_down}
 Xtrim  trim0 trim1 trim2 trim3 trim4 vbench 0  gabrix_trim_word {trim_bits(code)}
 """
 
 
-def reference_pin_v(simulator, code):
-    """Settled iref pin voltage from an operating point of the bias alone."""
-    deck = stimulus(code) + """
-Xbias  iref pd trim0 trim1 trim2 trim3 trim4 bias_p bias_n vdd 0  gabrix_bias
-.control
-op
-let pin_v = v(iref)
-print pin_v
-.endc
-"""
-    return simulator.run(f"pin_code{code:02d}", deck, expect=["pin_v"])["pin_v"]
-
-
-def front_end_deck(code, vdd, run_in_ns=RUN_IN_NS):
+def front_end_deck(code, vdd, run_in_ns=RUN_IN_NS, ramp=False):
     """Bias, ring and restorer, with the core's clock inputs as a load.
 
     The bias and restorer start settled at their operating point, and only
     the ring is released from power-down, so each code takes a few periods.
     The period is taken on a ring node, because the restorer needs some
     nanoseconds to reach full swing and adds no delay that varies by cycle.
+
+    With ramp, the restorer's supply rises from RESTORER_START of vdd until
+    the ring's release, and the bias and ring still start from their
+    operating point. The restorer meets the ring only through its coupling
+    capacitor, so the operating point of the other two does not depend on it.
     """
+    if ramp:
+        restorer_supply = "vdd_restorer"
+        ramp_source = (f"Vrestorer vdd_restorer 0  "
+                       f"pwl(0 {{{RESTORER_START}*vdd}} {RING_RELEASE_NS}n {{vdd}})")
+    else:
+        restorer_supply = "vdd"
+        ramp_source = ""
+
+    # After a failed operating point ngspice goes on by default to a
+    # transient of 10 us at the free ring's picosecond steps. optran with a
+    # zero step turns that off and keeps the default counts of gmin and
+    # source stepping, so a failure ends there.
     return stimulus(code) + f"""
 Xpd_ring  pd_ring vbench 0  gabrix_pd_control release_ns={RING_RELEASE_NS}
+{ramp_source}
 Xbias     iref pd trim0 trim1 trim2 trim3 trim4 bias_p bias_n vdd 0  gabrix_bias
 Xring     bias_p bias_n pd_ring ring_tap vdd 0  gabrix_ring
-Xrestorer ring_tap pd clk clkb vdd 0  gabrix_restorer
+Xrestorer ring_tap pd clk clkb {restorer_supply} 0  gabrix_restorer
 Cclk      clk  0  10f  ; estimated core clock input
 Cclkb     clkb 0  10f  ; estimated core clock input
 
 .tran 2p {run_in_ns + WINDOW_NS}n 0 10p
 .control
+optran 1 1 1 0 10u 0
 save v(xring.n1)
 run
 meas tran first when v(xring.n1)={vdd / 2} rise=1 td={run_in_ns}n
@@ -128,15 +142,33 @@ print ring_period
 """
 
 
-def ring_frequency(simulator, code, run_in_ns=RUN_IN_NS):
-    """Ring frequency in Hz at one trim code, run_in_ns after the ring starts."""
-    deck = front_end_deck(code, simulator.vdd, run_in_ns)
-    found = simulator.run(f"front_code{code:02d}", deck,
-                          expect=["ring_period"])
+def ring_period(simulator, name, code, vdd, run_in_ns=RUN_IN_NS, header=""):
+    """Ring period in seconds at one trim code, run_in_ns after the ring starts.
+
+    Where ngspice finds no operating point, or prints no period, the deck
+    runs again with the restorer's supply ramped. header goes before the
+    deck, for .param and .temp lines that override the corner's.
+    """
+    try:
+        found = simulator.run(name, header + front_end_deck(code, vdd, run_in_ns),
+                              expect=["ring_period"])
+    except SimulationError as error:
+        try:
+            found = simulator.run(f"{name}_ramp",
+                                  header + front_end_deck(code, vdd, run_in_ns, ramp=True),
+                                  expect=["ring_period"])
+        except SimulationError as ramp_error:
+            raise SimulationError(f"code {code}: {error}; with the restorer ramped, "
+                                  f"{ramp_error}") from ramp_error
     period = found["ring_period"]
     if period <= 0:
         raise SimulationError(f"code {code}: ring period {period} s")
-    return 1.0 / period
+    return period
+
+
+def ring_frequency(simulator, code, run_in_ns=RUN_IN_NS):
+    """Ring frequency in Hz at one trim code, run_in_ns after the ring starts."""
+    return 1.0 / ring_period(simulator, f"front_code{code:02d}", code, simulator.vdd, run_in_ns)
 
 
 def search_code(simulator, target_hz, run_in_ns=SETTLED_NS):

@@ -77,14 +77,16 @@ Xdone vdd bitb5 bit5 vss pd done vdd vss gabrix_flop
 * ---------------------------------------------------------------------------
 * Retiming of the terminal count
 * ---------------------------------------------------------------------------
-* Both flops take clk's falling edge (clk and clkb swapped on their pins).
-* The first one resolves the done flag, which rises at any phase of clk.
-* The second one's output, the gate's enable, then changes one clock-to-q
-* after clk falls and never later. Its slave, transparent while clk is low,
-* is the gate's latch, and its input settled a whole period before, so the
-* enable has settled well ahead of the next rising edge even at ss_hot,
-* where half a period is under two fanout-of-four delays.
+* The flop takes clk's falling edge (clk and clkb swapped on its pins) and
+* resolves the done flag, which rises at any phase of clk. Its output
+* changes one clock-to-q after a fall, late in clk low at the slow corners,
+* so two latches pass it on: the first while clk is high, and the second,
+* the gate's latch, from the next fall on. The enable then changes one
+* latch delay after that fall. Taken from the slave of a second flop, it
+* came 153 ps after the fall at ss_cold, 31 ps before the next rise, and
+* the short first pulse lost the token (lo, ss_cold, code 31).
 Xsync   done   clkb clk vss pd synced vdd vss gabrix_flop
-Xenable synced clkb clk vss pd enable vdd vss gabrix_flop
+Xhold   synced clkb clk pd held   vdd vss gabrix_enable_latch
+Xlatch  held   clk  clkb pd enable vdd vss gabrix_enable_latch
 
 .ends gabrix_release

@@ -111,7 +111,9 @@ level `spice/gabrix.spice` holds only connections. The model is in
 | gabrix_bias | iref pd trim0..trim4 bias_p bias_n vdd vss | Cascoded NMOS mirror from iref, a base leg of 32 LSB and binary legs of 1 to 16 LSB, into a PMOS diode and a replica NMOS diode that share one cascode gate |
 | gabrix_ring | bias_p bias_n pd tap vdd vss | Three current-starved inverters, a power-down clamp on every node, and an equal two-inverter buffer on every node (one tap, two dummies) |
 | gabrix_restorer | in pd clk clkb vdd vss | MIM coupling into a self-biased inverter, squaring inverters, matched clk and clkb paths with no positive feedback, and a duty loop held at its mid-point in power-down |
-| gabrix_release | clk clkb pd enable vdd vss | 64-edge ripple counter, reset by pd, retimed into an enable latch that changes only while clk is low |
+| gabrix_release | clk clkb pd enable vdd vss | 64-edge ripple counter, reset by pd, retimed by a flop on the falling clk edge and two latches, so that the enable changes only while clk is low |
+| gabrix_enable_latch | d clk clkb pd q vdd vss | Latch open while clk is low, cleared by pd, with a wide pull-up into the clock gate |
+| gabrix_clock_gate | clk enable clk_gated vdd vss | NAND and inverter that pass clk to the core once enabled |
 | gabrix_wake | clk clkb pd clk_gated vdd vss | Release counter and register clock gate |
 | gabrix_flop | d clk clkb set reset q vdd vss | Static TG master-slave flop, set and reset in the clocked feedback only |
 | gabrix_clock_buffer | clk_gated clk_reg clkb_reg vdd vss | Balanced complementary register clocks |
