@@ -847,9 +847,11 @@ Reference pin held for 100 ns
    absent_reference decks join it at 25 ns and release pd at 26 ns, and the
    lo and model benches join it 1 ns before their release at 20 ns. The LO
    period now moves by 0.06% over the window at tt. The whole generator
-   runs 0.41 to 0.52% faster than the search decks at tt, ss_cold, ss_hot
-   and ff_hot, which the sagging pin had hidden, and at tt the lo bench now
-   takes the next code down in a second whole run (lo). Start-up reads 24.6
+   runs 0.22 to 0.52% faster than the search decks at the five corners,
+   which the sagging pin had hidden, and at tt the lo bench took the next
+   code down in a second whole run (lo). The code search now aims 0.45%
+   below the target, and the lo bench finds code 25 at tt in one whole run
+   (lo, tt). Start-up reads 24.6
    ns at tt and 36.3 ns at ss_cold (startup), the enabled power 3.751 mW and
    the restart after a lost reference 48.6 ns (power and absent_reference,
    tt, before the enable latch of 4.2).

@@ -20,6 +20,11 @@ SETTLED_NS      = 10.0
 RISES           = 8
 WINDOW_NS       = 6.5
 
+# The whole generator runs 0.2 to 0.5% faster than these decks (lo, five
+# corners), so a search for the code that it lands nearest the target aims
+# this much lower.
+WHOLE_OFFSET    = 0.0045
+
 # Where ngspice finds no operating point for the enabled restorer, its
 # supply starts at this fraction of vdd, where its gain is low and the
 # point converges, and ramps up until the ring's release. A ramp from zero
@@ -175,8 +180,10 @@ def search_code(simulator, target_hz, run_in_ns=SETTLED_NS):
     """Binary search of the code whose ring frequency is nearest the target.
 
     Frequency rises with code, so five halvings bracket the target and the
-    two codes either side are compared.
+    two codes either side are compared. The target is the whole generator's,
+    and the decks' frequencies are raised by WHOLE_OFFSET to meet it.
     """
+    target_hz = target_hz / (1 + WHOLE_OFFSET)
     measured = {}
 
     def frequency(code):
