@@ -950,3 +950,14 @@ Duty loop rang with more clock load
    with 10 fF estimates, below the wake block's real load, so its margin at
    ss_cold is read with a lighter load than the generator's. That stays
    open.
+
+Clock duty at the gate's opening over mismatch, open
+   Over the 20 mismatch samples of the start-up sweep at tt every sample
+   starts, in 23.6 to 25.9 ns with no wrong sequence, but the clk duty of
+   the first periods after the gate opens spreads with one sigma of 2.2
+   points, from 43.1 to 52.2%, and three samples stay under the 45% that
+   the project's own row asks at the nominal sample: 43.07, 44.46 and
+   44.86% (startup, tt, 20 samples, make startup-mismatch). The spread is
+   the restorer's own duty offset, which its loop has not yet taken out
+   when the gate opens; a longer count or a faster first correction of
+   the duty loop would close it. The miss stays listed.
