@@ -961,3 +961,18 @@ Clock duty at the gate's opening over mismatch, open
    the restorer's own duty offset, which its loop has not yet taken out
    when the gate opens; a longer count or a faster first correction of
    the duty loop would close it. The miss stays listed.
+
+4.3 Register and drivers
+------------------------
+
+Fall lead over skewed process, attempt 1
+   Widening the rising path's pull-ups, so that more of its delay sits in
+   NMOS-driven stages, cut the spread of the gap between sf_cold_high and
+   fs_hot_low but took most of the gap with it: the best trial gives 14.6
+   ps and 23.6% at fs_hot_low but 0.7 ps at tt and overlaps at ff_cold and
+   sf_cold_high (core, extracted, scratch copy). The falling path's NMOS
+   cannot grow in the drawn rows without more fingers. The extracted core as
+   built gives 8.4 ps at tt, 28.2 ps and 22.32% at fs_hot_low and an
+   overlap of 0.41 ps with a duty of 25.05% at sf_cold_high (same runs).
+   The attempt is recorded in doc/attempts (fall_lead_1), and the finding
+   stays open.

@@ -303,7 +303,10 @@ pending list in ``signoff/pending``.
      - moderate
      - Not fixed yet. The lead must be set within each device type, so that
        the falling and rising paths hold the same mix of NMOS-driven and
-       PMOS-driven stages.
+       PMOS-driven stages. A first attempt with wider rising-path pull-ups
+       met the duty at fs_hot_low but left 0.7 ps of gap at tt and overlap
+       at ff_cold and sf_cold_high (doc/attempts, fall_lead_1). The falling
+       path's NMOS need more fingers in the layout.
      - ``make crossings`` (core at the skewed crossings); the miss stands in
        signoff/pending (crossing-fs-hot-low-duty).
    * - RV16
