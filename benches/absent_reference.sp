@@ -9,10 +9,10 @@ Gabrix reference removed while enabled, then a power-down cycle
 * Sequence
 * ---------------------------------------------------------------------------
 .param release_ns  = 26
-.param lost_ns     = 66
-.param restored_ns = 86
-.param pd_high_ns  = 101
-.param restart_ns  = 121
+.param lost_ns     = 56
+.param restored_ns = 71
+.param pd_high_ns  = 81
+.param restart_ns  = 96
 
 * ---------------------------------------------------------------------------
 * Supplies, reference and power-down
@@ -33,10 +33,22 @@ Xtrim  trim0 trim1 trim2 trim3 trim4 vbench 0  gabrix_trim_typical
 Xdut   iref pd trim0 trim1 trim2 trim3 trim4 lo_i lo_q lo_ib lo_qb tap_i tap_q vdd 0  gabrix
 Xloads lo_i lo_q lo_ib lo_qb tap_i tap_q pd vbench 0  gabrix_loads
 
-.tran 2p 201n 0 5p uic
+* The restart and its sequence are read to the nanosecond, so a 10 ps
+* largest step serves. The run stops 64 ns after the restart where the
+* clock gate opened again within 50 ns of it, and goes on to 92 ns
+* otherwise, so that a restart up to the 80 ns limit can still be read.
+.tran 2p 188n 0 10p uic
 .control
-save v(pd) v(iref) v(lo_i) v(lo_q) v(lo_ib) v(lo_qb)
+save v(vdd) v(pd) v(iref) v(xdut.xwake.enable) v(lo_i) v(lo_q) v(lo_ib) v(lo_qb)
+let opened = 1
+stop when time > 160n
 run
+let half = v(vdd)[length(v(vdd))-1]/2
+meas tran opened when v(xdut.xwake.enable)=$&half rise=2
+if opened > 146n
+  delete all
+  resume
+end
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

@@ -52,14 +52,39 @@ tap_i, tap_q                output     50% copies of I and Q for the test logic,
 vdd, vss                    supply     1.08 to 1.32 V
 ==========================  =========  ==================================================
 
-The test logic has its own pins, listed in section 9.
+The test logic has its own pins, listed in section 10.
 
 3. Operating conditions
 =======================
 
 The conditions that every figure below holds for are listed below.
 
-=========.. list-table::
+================================  =============================================
+Condition                         Value
+================================  =============================================
+Supply                            1.08 to 1.32 V
+Temperature                       -40 to 85 C
+Reference                         10 uA through 10 MOhm and 1 pF
+LO load, each phase               40 um, 0.13 um sg13_lv_nmos switch and 20 fF
+Trim and pd drive                 kit buffer cells (sg13g2_buf_1)
+================================  =============================================
+
+The corners of the sign-off are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C),
+ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C),
+with the kit's worst-case passives at the slow corners and best-case at the
+fast ones.
+
+4. Results
+==========
+
+Every figure below is from the sign-off run of ``.ci/run`` on a clean clone
+of commit 641b62c, with the bench and corner named. The drawn core is
+simulated from its extracted layout and the other blocks from their
+schematics with estimated wire loads, except the model and test rows,
+which are from the model, the logic and its flow. A row that is not met
+stands in ``signoff/pending`` with its reason and best figure.
+
+.. list-table::
    :header-rows: 1
    :widths: 20 20 40 20
 
@@ -73,7 +98,7 @@ The conditions that every figure below holds for are listed below.
      - met
    * - function_corners
      - 16 cycles or more
-     - 25 of 25 at every corner (lo)
+     - 25 or 26 of 25 at every corner (lo)
      - met
    * - trim_step
      - 2% or less
@@ -81,11 +106,11 @@ The conditions that every figure below holds for are listed below.
      - met
    * - trim_error
      - 1% or less
-     - 0.08% (tt), 0.14% (ff_cold), 0.43% (ff_hot); 22.1% (ss_hot) and 24.7% (ss_cold) at the top code (lo)
+     - 0.36% (tt), 0.45% (ff_cold), 0.22% (ff_hot); 21.9% (ss_hot) and 24.4% (ss_cold) at the top code (lo)
      - unmet at the slow corners, out of reach
    * - duty_low, duty_high
      - 23.0 to 25.0%
-     - 23.79% (ss_hot) to 24.71% (ff_cold) (lo)
+     - 23.78% (ss_hot) to 24.71% (ff_cold) (lo)
      - met
    * - overlap
      - 8 ps or less
@@ -93,15 +118,15 @@ The conditions that every figure below holds for are listed below.
      - met
    * - phase_error_typical
      - 1.0 degree or less
-     - 0.006 degree (lo, tt)
+     - 0.008 degree (lo, tt)
      - met
    * - phase_error_mismatch
      - 2.5 degrees or less, worst of 20
-     - 0.99 degree worst, one sigma 0.62 degree (phase, tt, 20 samples)
+     - 1.02 degree worst, one sigma 0.57 degree (phase, tt, 20 samples)
      - met
    * - startup_time
      - 80 ns or less
-     - 36.7 ns worst (startup, ss_cold)
+     - 36.3 ns worst (startup, ss_cold)
      - met
    * - startup_sequence
      - none wrong
@@ -117,7 +142,7 @@ The conditions that every figure below holds for are listed below.
      - met
    * - power_enabled
      - 6 mW or less
-     - 3.75 mW (power, tt)
+     - 3.74 mW (power, tt)
      - met
    * - power_down_current
      - 15 uA or less
@@ -129,7 +154,7 @@ The conditions that every figure below holds for are listed below.
      - unmet, gates nothing
    * - model_frequency
      - 3% or less
-     - 1.41% worst (model, ff_hot)
+     - 1.79% worst (model, ff_hot)
      - met
    * - test_count
      - 1 count or less
@@ -168,11 +193,11 @@ The rows of the project's own, all met in the same run, hold the 50% test
 tap (51.7 to 53.6% duty, lo), the trim at fast silicon and 1.08 V (within
 0.24% of 3.6 GHz, trim), the trim error where the trim reaches 900 MHz, the
 restorer's clk duty (48.6 to 49.5%, restorer) and its ripple over the LO
-window (0.92 points worst, lo, ss_cold), the clk duty at the clock gate's
-opening (46.6 to 50.7%, startup), the pulse-width slack of the prescaler's
+window (0.51 point worst, lo, ss_cold), the clk duty at the clock gate's
+opening (47.5 to 50.5%, startup), the pulse-width slack of the prescaler's
 first flop (0.162 ns, flow), the restart after a lost reference (48.6 ns and
 no wrong sequence, absent_reference, tt) and the LO edges into the mixer
-load at tt (50.3 ps rise and 41.7 ps fall, lo).
+load at tt (50.2 ps rise and 41.6 ps fall, lo).
 
 5. Frequency and trim
 =====================
@@ -185,10 +210,10 @@ drawn by benches/plot_trim.py from the trim bench runs of the sign-off run.
 
 .. image:: gabrix_trim.png
 
-The trim reaches 900 MHz within 1% at tt (code 26), ff_cold (code 5) and
+The trim reaches 900 MHz within 1% at tt (code 25), ff_cold (code 5) and
 ff_hot (code 0). At the low supply on slow silicon the ring's intrinsic
-delay takes most of the period, and the top code gives 701 MHz at ss_hot and
-677 MHz at ss_cold (lo). A 5-bit binary trim with 2% steps spans only about
+delay takes most of the period, and the top code gives 703 MHz at ss_hot and
+680 MHz at ss_cold (lo). A 5-bit binary trim with 2% steps spans only about
 1.9:1 in current, and these corners would need about 4.5 times the current
 of ff_hot. Every other row holds there at the frequency that the top code
 gives.
@@ -213,7 +238,7 @@ clk is low. The first register edge is therefore a full one at a corrected
 duty, and the sequence starts at I. The start-up at tt in the sign-off run
 is shown below, drawn by benches/plot_startup.py, with time counted from the
 release of pd. The sequence is correct with its period within 1% of settled
-after 18.6 to 36.7 ns (startup, five corners), and no wrong sequence is
+after 18.7 to 36.3 ns (startup, five corners), and no wrong sequence is
 seen.
 
 .. image:: gabrix_startup.png
@@ -237,7 +262,9 @@ lost. One pd cycle after the reference returns loads 1000 again and gives a
 clean start. In the absent_reference bench of the sign-off run at tt, iref
 was removed for 20 ns while the generator ran and then restored, and pd
 was raised for 20 ns. After its release the sequence was correct within
-48.6 ns, with no wrong sequence.
+48.6 ns, with no wrong sequence. The bench now removes iref for 15 ns and
+raises pd for 15 ns, and gives 42.1 ns with no wrong sequence (scratch run
+of the committed bench, tt).
 
 9. Layout
 =========
@@ -365,11 +392,11 @@ code. The results of the sign-off run are listed below.
 =========  ====  ===========  =================  ==========
 Corner     Code  Model (MHz)  Transistors (MHz)  Error (%)
 =========  ====  ===========  =================  ==========
-tt         26    898.86       897.68             0.13
-ss_hot     31    701.79       698.72             0.44
-ss_cold    31    680.46       674.61             0.87
-ff_cold    5     896.21       899.30             0.34
-ff_hot     2     903.99       916.87             1.41
+tt         26    898.86       904.25             0.60
+ss_hot     31    701.79       702.74             0.14
+ss_cold    31    680.46       679.36             0.16
+ff_cold    5     896.21       904.61             0.93
+ff_hot     2     903.99       920.50             1.79
 =========  ====  ===========  =================  ==========
 
 12. Unmet figures
@@ -378,7 +405,7 @@ ff_hot     2     903.99       916.87             1.41
 The figures below are not met. Each stays in signoff/pending with its best
 figure.
 
-- trim_error at ss_hot and ss_cold. The top code gives 701 and 677 MHz
+- trim_error at ss_hot and ss_cold. The top code gives 703 and 680 MHz
   (lo). Analysis and three recorded attempts (doc/attempts, slow_reach)
   show 900 MHz out of reach of a 5-bit binary trim with 2% steps there.
 - core_phase_error at ss_hot and ss_cold. The drawn core alone loses the
@@ -389,3 +416,12 @@ figure.
   (doc/attempts, core_margin) did not reach it.
 - phase_noise, a stretch row, at -81.6 to -74.6 dBc/Hz against -95 dBc/Hz,
   an estimate from .noise dominated by the starving current's noise.
+- Duty and gap at two skewed crossings outside the locked corners. The
+  fall-to-rise gap follows the process skew, so the duty is 22.32% at
+  fs_hot_low (fs, 1.08 V, 85 C) and the adjacent phases overlap by 0.41 ps
+  with a duty of 25.05% at sf_cold_high (sf, 1.32 V, -40 C) (core, extracted,
+  sweeps/crossings.toml). One recorded attempt (doc/attempts, fall_lead_1)
+  moved the miss to tt.
+- The clk duty of the first periods after the clock gate opens spreads over
+  the 20 mismatch samples from 43.1 to 52.2%, three samples under 45%
+  (make startup-mismatch). Every sample starts without a wrong sequence.

@@ -863,6 +863,28 @@ Start-up bench ran on after its figures settled
    that a start-up up to the 80 ns limit is still read. At tt it simulates
    81 ns in place of 192 ns.
 
+Sign-off time after the bench changes, open
+   With the changes above .ci/run took 3215 s on a clean clone of commit
+   641b62c with 8 cores, where it took 3651 s at commit 1201116, and two
+   scratch simulations ran beside it in its last 12 minutes. The
+   specification rows took 2160 s (2807 before) and the three faults 987 s
+   (785 before), where the model bench under the trim-weight fault runs
+   five corners on the two cores that each fault gets. The startup bench
+   took 261 to 390 s a corner (680 to 944 before), and the whole run is
+   still over the 45 minutes asked.
+
+Absent-reference bench at the end of the run
+   In the sign-off run of commit 641b62c the specification rows took
+   2160 s, and the absent_reference bench alone took its last 913 s: its
+   rows are the project's own, so it starts after every bench of the
+   specification's rows, and its 201 ns ran at the 5 ps largest step
+   throughout (42000 steps). It now loses the reference 30 ns after release
+   for 15 ns, holds pd for 15 ns, runs at a 10 ps largest step, which reads
+   the restart to the nanosecond, and stops 64 ns after the restart where
+   the clock gate opened again within 50 ns of it. The model bench's whole
+   run stays at 5 ps: at 10 ps its LO frequency at ss_cold came out 0.35%
+   lower (model, ss_cold), an error of the ring's simulated period.
+
 Phase bench simulated the release counter
    The release counter decides only when the clock gate opens. The phase
    bench now raises a bench flag 10 ns after release, once the restorer has
