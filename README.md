@@ -142,10 +142,10 @@ are listed below.
 | Bench | Circuit | Figures |
 |---|---|---|
 | lo | trim search on bias, ring and restorer, then the whole generator for 25 LO cycles after settling, again at a neighbouring code where the running core's offset puts it nearer | good_cycles, trim_error_pct, duty_min_pct, duty_max_pct, overlap_ps, phase_error_deg, rise_ps, fall_ps, tap_duty_pct, clk_duty_ripple_pct |
-| trim | bias, ring and restorer at all 32 codes | step_max_pct, a_ps_ua, b_ps, code_span_ratio, target_error_pct |
+| trim | bias, ring and restorer at all 32 codes, with the restorer's supply ramped where its operating point fails | step_max_pct, a_ps_ua, b_ps, code_span_ratio, target_error_pct |
 | model | bias, ring and restorer at codes 8 and 23 at the corner, a supply step and a temperature step, the fit, the model in Icarus and the whole generator at the code that the model picks | freq_error_pct and the fitted parameters |
-| phase | restorer, wake block and core from a 3.6 GHz source, 20 mismatch samples at tt | phase_error_deg, phase_skew_deg |
-| startup | whole generator, pd released at 100 ns after a power-up in power-down | startup_ns, wrong_sequences, gate_clk_duty_min_pct, gate_clk_duty_max_pct |
+| phase | restorer, the wake block's retiming flop, latches and clock gate, and the core from a 3.6 GHz source, 20 mismatch samples at tt | phase_error_deg, phase_skew_deg |
+| startup | whole generator, pd released at 26 ns after a power-up in power-down with the reference pin joined at its level, stopped once settled | startup_ns, wrong_sequences, gate_clk_duty_min_pct, gate_clk_duty_max_pct |
 | absent_reference | whole generator, iref removed while enabled, restored, then pd cycled | restart_ns, restart_wrong_sequences |
 | restorer | bias, ring and restorer from release | startup_ns (rail to rail and duty within 45 to 55%), clk_duty_pct, skew_ps |
 | restorer_loop | trim search, then bias, ring and restorer at that code, each restorer loop opened at its running operating point | phase_margin_deg, pm_selfbias_deg, pm_duty_deg |
