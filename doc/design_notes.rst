@@ -851,10 +851,9 @@ Reference pin held for 100 ns
    which the sagging pin had hidden, and at tt the lo bench took the next
    code down in a second whole run (lo). The code search now aims 0.45%
    below the target, and the lo bench finds code 25 at tt in one whole run
-   (lo, tt). Start-up reads 24.6
-   ns at tt and 36.3 ns at ss_cold (startup), the enabled power 3.751 mW and
-   the restart after a lost reference 48.6 ns (power and absent_reference,
-   tt, before the enable latch of 4.2).
+   (lo, tt). Start-up reads 24.6 ns at tt and 36.3 ns at ss_cold (startup),
+   the enabled power 3.751 mW and the restart after a lost reference
+   48.6 ns (power and absent_reference, tt, before the enable latch of 4.2).
 
 Start-up bench ran on after its figures settled
    The startup deck now stops 55 ns after release where the clock gate
@@ -881,7 +880,9 @@ Absent-reference bench at the end of the run
    throughout (42000 steps). It now loses the reference 30 ns after release
    for 15 ns, holds pd for 15 ns, runs at a 10 ps largest step, which reads
    the restart to the nanosecond, and stops 64 ns after the restart where
-   the clock gate opened again within 50 ns of it. The model bench's whole
+   the clock gate opened again within 50 ns of it. At tt the restart then
+   reads 42.1 ns with no wrong sequence, and the run takes 577 s on a
+   shared machine (absent_reference, tt, scratch run). The model bench's whole
    run stays at 5 ps: at 10 ps its LO frequency at ss_cold came out 0.35%
    lower (model, ss_cold), an error of the ring's simulated period.
 
