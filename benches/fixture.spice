@@ -17,7 +17,7 @@ Csrc   iref vss   1p
 * Through the iref diode the 1 pF settles with a time constant of about
 * 32 ns, so a bench that ramps its supplies would hold pd for 100 ns. Until
 * join_ns the capacitor follows a copy of the pin instead, and the bare pin
-* settles in a few nanoseconds. It then joins the pin at the pin's level.
+* comes within 1 mV in 25 ns. It then joins the pin at the pin's level.
 .subckt gabrix_pin_capacitance iref vss join_ns=20
 Csrc   pin_cap  vss      1p
 Ecopy  pin_copy vss      iref vss  1

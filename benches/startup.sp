@@ -10,7 +10,7 @@ Gabrix start-up from power-down release
 * The supplies ramp up from zero with pd high, as at power-up, because the
 * power-down operating point does not converge at tt and ss_cold. The
 * reference pin settles bare and gets its 1 pF at 25 ns, within 1 mV of
-* its level at every corner, and pd falls 1 ns later.
+* its level at tt, ss_cold and ff_hot, and pd falls 1 ns later.
 Vdd    vdd    0  pwl(0 0 1n {vdd})
 Vbench vbench 0  pwl(0 0 1n {vdd})
 Xref   iref 0  gabrix_reference_joined join_ns=25

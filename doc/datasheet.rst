@@ -98,7 +98,7 @@ stands in ``signoff/pending`` with its reason and best figure.
      - met
    * - function_corners
      - 16 cycles or more
-     - 25 or 26 of 25 at every corner (lo)
+     - 25 or 26 good cycles at every corner (lo)
      - met
    * - trim_step
      - 2% or less

@@ -842,7 +842,7 @@ Reference pin held for 100 ns
    still fell by 0.4% over the lo window at tt (lo, tt, sign-off run of
    commit 1201116). The 1 pF now follows a copy of the bare pin and then
    joins the pin at its own level (gabrix_reference_joined in the bench
-   fixture). The bare pin settles within 0.5 mV in 25 ns at tt, ss_cold and
+   fixture). The bare pin settles within 0.7 mV in 25 ns at tt, ss_cold and
    ff_hot (scratch power-down deck), so the startup, power and
    absent_reference decks join it at 25 ns and release pd at 26 ns, and the
    lo and model benches join it 1 ns before their release at 20 ns. The LO
@@ -890,8 +890,9 @@ Phase bench simulated the release counter
    The release counter decides only when the clock gate opens. The phase
    bench now raises a bench flag 10 ns after release, once the restorer has
    settled at tt, through the wake block's retiming flop and latches, and
-   stops at 30 ns in place of 40 ns. Each sample takes 7480 time steps in
-   place of 9955 (phase, tt, samples 1 and 2). The mismatch draws follow the
+   stops at 30 ns in place of 40 ns. Each sample took about 7480 time steps
+   in place of 9955 with a single retiming flop (phase, tt, samples 1 and
+   2), before the two latches of 4.2 were added. The mismatch draws follow the
    order of the netlist, so every sample moved with the change.
 
 Front-end operating point at cold and high supply

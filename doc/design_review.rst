@@ -219,14 +219,15 @@ pending list in ``signoff/pending``.
      - The terminal count is retimed by a flop on the falling clk edge and
        passed on by two latches, one open while clk is high and the gate's
        own open while clk is low, so that the enable changes only while clk
-       is low. The second flop of the first form took the enable from its
-       slave 153 ps after the fall at ss_cold, and the short first pulse
-       lost the token there (lo, ss_cold). The enable still comes 40 ps
-       before the next rise at ss_hot and ss_cold, which stays open.
+       is low. Taken before from the slave of a second falling-edge flop,
+       the enable came 153 ps after the fall at ss_cold, and the short
+       first pulse lost the token there (lo, ss_cold). The enable still
+       comes 40 ps before the next rise at ss_hot and ss_cold, which stays
+       open.
      - ``startup`` bench at every corner, the ``lo`` bench at ss_cold and
-       ss_hot (25 and 26 of 25 cycles) and ``make startup-mismatch``
-       (20 mismatch samples; the eight pd release times give one result,
-       because the ring starts from the release edge).
+       ss_hot (25 and 26 good cycles) and ``make startup-mismatch`` (20
+       mismatch samples, all starting). Its pd release sweep, whose eight
+       release times gave one result, was last run before the latches.
    * - RP3
      - An .ac loop gain at a saturated operating point proves nothing.
      - moderate
@@ -249,8 +250,8 @@ pending list in ``signoff/pending``.
        off, and where the point fails the deck runs again with the
        restorer's supply ramped from half of vdd, the bias and ring still
        at their operating point. The two forms agree within 0.047%.
-     - ``make crossings`` (trim at ss_cold_high and fs_cold_high, step_max_pct
-       1.78 and 1.62%).
+     - ``trim`` bench of sweeps/crossings.toml, part of ``make crossings``,
+       at ss_cold_high and fs_cold_high (step_max_pct 1.78 and 1.62%).
    * - RV11
      - Every flop device sat in its own slot with its nets on channel tracks,
        so the drawn core extracted 34 and 35 fF on the register clocks and
