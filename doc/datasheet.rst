@@ -45,7 +45,7 @@ inputs.
 Pin                         Direction  Function
 ==========================  =========  ==================================================
 iref                        input      10 uA reference current, present whenever pd is low
-pd                          input      Power-down, active high; its falling edge starts the generator from 1000
+pd                          input      Power-down, active high; its falling edge starts the generator from 1000, and it must be high while vdd rises
 trim0 to trim4              input      Binary frequency trim, trim4 the MSB
 lo_i, lo_q, lo_ib, lo_qb    output     25% LO phases, each for one 40 um mixer switch and 20 fF of wire
 tap_i, tap_q                output     50% copies of I and Q for the test logic, tap_q a matched dummy
@@ -211,12 +211,13 @@ drawn by benches/plot_trim.py from the trim bench runs of the sign-off run.
 .. image:: gabrix_trim.png
 
 The trim reaches 900 MHz within 1% at tt (code 25), ff_cold (code 5) and
-ff_hot (code 0). At the low supply on slow silicon the ring's intrinsic
-delay takes most of the period, and the top code gives 703 MHz at ss_hot and
-680 MHz at ss_cold (lo). A 5-bit binary trim with 2% steps spans only about
-1.9:1 in current, and these corners would need about 4.5 times the current
-of ff_hot. Every other row holds there at the frequency that the top code
-gives.
+ff_hot (code 0). A code puts I within 1% of 900 MHz only at the supply and
+temperature where it was found, so it must be found again when they move.
+At the low supply on slow silicon the ring's intrinsic delay takes most of
+the period, and the top code gives 703 MHz at ss_hot and 680 MHz at ss_cold
+(lo). A 5-bit binary trim with 2% steps spans only about 1.9:1 in current,
+and these corners would need about 4.5 times the current of ff_hot. Every
+other row holds there at the frequency that the top code gives.
 
 6. LO phases
 ============
@@ -259,12 +260,18 @@ not part of that current.
 The reference must be present whenever pd is low. Without it the ring
 stops, the restorer parks near its trip point and the register state is
 lost. One pd cycle after the reference returns loads 1000 again and gives a
-clean start. In the absent_reference bench of the sign-off run at tt, iref
-was removed for 20 ns while the generator ran and then restored, and pd
-was raised for 20 ns. After its release the sequence was correct within
-48.6 ns, with no wrong sequence. The bench now removes iref for 15 ns and
-raises pd for 15 ns, and gives 42.1 ns with no wrong sequence (scratch run
-of the committed bench, tt).
+clean start.
+
+pd must be high while vdd rises, because only pd loads 1000. After a
+power-up with pd low the register is not loaded and the LO fails until pd is
+cycled.
+
+In the absent_reference bench of the sign-off run at tt, iref was removed
+for 20 ns while the generator ran and then restored, and pd was raised for
+20 ns. After its release the sequence was correct within 48.6 ns, with no
+wrong sequence. The bench now removes iref for 15 ns and raises pd for
+15 ns, and gives 42.1 ns with no wrong sequence (scratch run of the
+committed bench, tt).
 
 9. Layout
 =========
