@@ -7,7 +7,8 @@ CORE    := signoff/gabrix_core.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RUN_DIR := build/signoff/gabrix.sim.startup/spec/startup/tt
 
-.PHONY: run test pytest signoff layout layout-png plots crossings startup-mismatch clean
+.PHONY: run test pytest signoff layout layout-png plots crossings startup-mismatch \
+        startup-mismatch-slow clean
 
 run:
 	signoff sim $(CONFIG) startup --corner tt
@@ -68,6 +69,12 @@ startup-mismatch:
 	    --out build/startup_mismatch
 	signoff sim $(CONFIG) startup --corner tt --at release_ns=$(RELEASES) \
 	    --out build/startup_release
+
+# The slow corners at the top code, the fastest clock that the register
+# sees there.
+startup-mismatch-slow:
+	signoff sim sweeps/startup_mismatch_slow.toml startup --corner ss_cold,ss_hot \
+	    --out build/startup_mismatch_slow -j 4
 
 clean:
 	rm -rf build

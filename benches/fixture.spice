@@ -54,6 +54,14 @@ Xbuf3  trim3 word3 vdd vss  sg13g2_buf_1
 Xbuf4  trim4 word4 vdd vss  sg13g2_buf_1
 .ends gabrix_trim_word
 
+* any code, one bit per binary digit
+.subckt gabrix_trim_code trim0 trim1 trim2 trim3 trim4 vdd vss code=26
+Xword  trim0 trim1 trim2 trim3 trim4 vdd vss  gabrix_trim_word
++ bit0={floor(code/1)-2*floor(code/2)}   bit1={floor(code/2)-2*floor(code/4)}
++ bit2={floor(code/4)-2*floor(code/8)}   bit3={floor(code/8)-2*floor(code/16)}
++ bit4={floor(code/16)-2*floor(code/32)}
+.ends gabrix_trim_code
+
 * typical trim code 26, the code nearest 3.6 GHz at tt
 .subckt gabrix_trim_typical trim0 trim1 trim2 trim3 trim4 vdd vss
 Xword  trim0 trim1 trim2 trim3 trim4 vdd vss  gabrix_trim_word bit0=0 bit1=1 bit2=0 bit3=1 bit4=1

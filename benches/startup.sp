@@ -6,6 +6,7 @@ Gabrix start-up from power-down release
 .include $ROOT/benches/fixture.spice
 
 .param release_ns = 26
+.param code       = 26
 
 * The supplies ramp up from zero with pd high, as at power-up, because the
 * power-down operating point does not converge at tt and ss_cold. The
@@ -15,7 +16,7 @@ Vdd    vdd    0  pwl(0 0 1n {vdd})
 Vbench vbench 0  pwl(0 0 1n {vdd})
 Xref   iref 0  gabrix_reference_joined join_ns=25
 Xpd    pd vbench 0  gabrix_pd_control release_ns={release_ns}
-Xtrim  trim0 trim1 trim2 trim3 trim4 vbench 0  gabrix_trim_typical
+Xtrim  trim0 trim1 trim2 trim3 trim4 vbench 0  gabrix_trim_code code={code}
 Xdut   iref pd trim0 trim1 trim2 trim3 trim4 lo_i lo_q lo_ib lo_qb tap_i tap_q vdd 0  gabrix
 Xloads lo_i lo_q lo_ib lo_qb tap_i tap_q pd vbench 0  gabrix_loads
 
@@ -25,7 +26,7 @@ Xloads lo_i lo_q lo_ib lo_qb tap_i tap_q pd vbench 0  gabrix_loads
 * up to the 80 ns limit can still be measured.
 .tran 2p 118n 0 5p uic
 .control
-save v(vdd) v(pd) v(xdut.clk) v(xdut.xwake.enable) v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i)
+save v(vdd) v(pd) v(xdut.clk) v(xdut.xwake.enable) v(xdut.xcore.clk_reg) v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i)
 let opened = 1
 stop when time > 81n
 run
@@ -38,6 +39,6 @@ end
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata startup.dat v(pd) v(xdut.clk) v(xdut.xwake.enable) v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i)
+wrdata startup.dat v(pd) v(xdut.clk) v(xdut.xwake.enable) v(xdut.xcore.clk_reg) v(lo_i) v(lo_q) v(lo_ib) v(lo_qb) v(tap_i)
 .endc
 .end

@@ -338,16 +338,18 @@ def gate_duty(time, clk, enable, vdd, periods=GATE_PERIODS):
     """Lowest and highest clk duty over the first whole periods after enable rises.
 
     These are the first clock periods that the gate passes to the register.
+    With periods None every whole period after the opening counts.
     """
     level = vdd / 2.0
     opens = crossings(time, enable, level, "rise")
     if opens.size == 0:
         raise MeasureError("the gate enable never rises")
     duties = named("clk", duty_cycles, time, clk, level, float(opens[0]))
-    if duties.size < periods:
+    needed = GATE_PERIODS if periods is None else periods
+    if duties.size < needed:
         raise MeasureError(
             f"clk: {duties.size} whole periods after the gate opens, "
-            f"{periods} needed")
+            f"{needed} needed")
     first = duties[:periods]
     return 100.0 * float(first.min()), 100.0 * float(first.max())
 

@@ -368,6 +368,22 @@ def test_gate_duty_takes_both_extremes():
     assert high == pytest.approx(60, abs=0.5)
 
 
+@pytest.mark.parametrize("late", [0.40, 0.60])
+def test_gate_duty_over_every_period(late):
+    time = grid(12e-9)
+    rises = np.arange(0.2e-9, time[-1] - CLOCK, CLOCK)
+    duties = np.full(rises.size, 0.5)
+    duties[-3] = late
+    duties[np.searchsorted(rises, 3e-9) + 1] = 1.0 - late
+    clk = wave(time, rises, rises + duties * CLOCK)
+    enable = wave(time, [3e-9], [])
+    low, high = gate_duty(time, clk, enable, VDD, periods=None)
+    assert (low, high) == pytest.approx((40, 60), abs=0.5)
+    first_low, first_high = gate_duty(time, clk, enable, VDD)
+    assert (first_low, first_high) == pytest.approx(
+        (min(50, 100 * (1 - late)), max(50, 100 * (1 - late))), abs=0.5)
+
+
 def test_gate_duty_without_enable_raises():
     time = grid(6e-9)
     with pytest.raises(MeasureError):
