@@ -1000,3 +1000,65 @@ Fall lead over skewed process, attempt 1
    overlap of 0.41 ps with a duty of 25.05% at sf_cold_high (same runs).
    The attempt is recorded in doc/attempts (fall_lead_1), and the finding
    stays open.
+
+5. Fifth build
+==============
+
+The failures below were met when the whole generator was started over
+mismatch at the slow corners. Every figure names the bench and corner of
+the run, with the core extracted.
+
+5.1 Start-up at the slow corners over mismatch
+----------------------------------------------
+
+Register clock out of its window at the top code
+   The startup bench now takes the trim code as a parameter and prints the
+   duty of clk_reg after the gate opens, and ``make startup-mismatch-slow``
+   runs it over 20 mismatch samples at ss_cold and ss_hot at code 31, the
+   code that the lo bench takes there. As first run, 8 of 20 samples
+   started at ss_cold and 12 of 20 at ss_hot, in at most 36.6 and 54.8 ns,
+   and the others lost the token or never opened the gate (startup,
+   sweeps/startup_mismatch_slow.toml). No wrong sequence was seen. The
+   earlier runs over mismatch were at tt, and the startup bench runs code
+   26 at the slow corners, a slower clock.
+
+Causes, probed block by block at ss_cold
+   The restorer's clk and clkb drivers (2.5/1.25 um) drove the whole wake
+   block, about 15 um of gate each, with edges of 93 to 126 ps against a
+   half period of 183 ps, and clk carried the clock gate and the release
+   divider while clkb carried neither. From a clean 50.6% clock with 50 ps
+   edges the clock gate raised the duty to 53.7% and the clock buffer to
+   55.4% (53.1% at tt), and a 56.8% clock gave 68.5% at clk_reg, where the
+   register stopped (scratch deck of the gate and the extracted core). The
+   register ran with clk_reg from 43.6 to 60.4%. Along the restorer's
+   inverters each stage widened a duty error, because edges that take a
+   third of the half period narrow the shorter half: in the worst samples a
+   change of 2 points at y reached clk as 10 to 25 points, and the clock
+   stopped for tens of nanoseconds while the duty loop, slewing at about
+   0.25 mV/ns on its 300 fF integrator, moved it back.
+
+Fix
+   The restorer's stage output is tapered through four inverters (y, w, v
+   and z, fanout two) into 8/4 um drivers, which keeps every node near
+   70 ps and the clocks near 50 ps at ss_cold, with the clocks' estimated
+   wire raised to 4 fF. The release divider counts clkb, so that both
+   clocks carry about equal loads. The clock gate's nand pull-up and output
+   pair were resized, and clk_reg now follows clk within half a point at
+   every corner from a clean clock, and the register runs with clk from 41
+   to 59% at ss_cold (scratch deck). A faster duty integrator (75 fF) swung the duty
+   of the samples with the highest chain gain, with or without a
+   stabilising zero, and was not kept (doc/attempts, slow_start_1 and
+   slow_start_2). With the taper and the gate, 18 of 20 samples start at
+   ss_cold (33.8 to 52.8 ns) and at ss_hot (31.7 to 34.2 ns) (startup,
+   make startup-mismatch-slow, doc/attempts, slow_start_3).
+
+Two samples still stop, open
+   In samples 2 and 17 the restorer's clock still stops after release at
+   ss_cold and ss_hot. The stage output x holds 50% through the self-bias
+   loop, but y gives 58.8% and 44.1% there against 49.3% in a sample that
+   starts, and the next stages multiply the offset until v stops switching
+   (scratch deck of bias, ring, restorer and wake). The ring tap's duty in
+   those samples is 34.7% and 66.1% against 51.0%: the tap's 0.44/0.22 um
+   first inverter slices a slow ring node, so its mismatch changes the shape
+   of x, and with it where y slices x. Three recorded attempts did not
+   reach every sample, and the case stays listed.

@@ -322,3 +322,10 @@ pending list in ``signoff/pending``.
        margin are recorded.
      - ``core`` bench at every corner with the bench clock of the corner,
        the lo bench at every corner, and doc/attempts (core_margin).
+   * - SC1
+     - Slow corners, code 31: 12 and 8 of 20 mismatch samples stopped, the
+       register clock outside its window.
+     - serious
+     - Tapered restorer drivers, balanced clock loads, duty-neutral clock
+       gate. 18 of 20 start at each corner.
+     - ``make startup-mismatch-slow``, signoff/pending.

@@ -44,7 +44,9 @@ XMPC   bit     bitb    vdd     vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1 ; 2x n
 * ---------------------------------------------------------------------------
 * First stage
 * ---------------------------------------------------------------------------
-Xbit0 clk pd done bit0 bitb0 vdd vss gabrix_release_divider
+* It counts clkb edges, so that clk (clock gate) and clkb (divider) carry
+* about equal loads from the restorer.
+Xbit0 clkb pd done bit0 bitb0 vdd vss gabrix_release_divider
 
 * ---------------------------------------------------------------------------
 * Ripple stages

@@ -4,10 +4,11 @@
 
 * The ring tap reaches the stage input through a MIM capacitor. A poly
 * resistor from the stage output holds the input at the stage's own trip
-* point (the self-bias loop). Two inverters square the stage output, and a
-* split into an inverter and a pass gate gives matched clk and clkb. No
-* stage has positive feedback around it. A duty loop compares the averages
-* of clk and clkb and moves the self-bias point through a bounded current.
+* point (the self-bias loop). Four inverters square and taper the stage
+* output, and a split into an inverter and a pass gate gives matched clk and
+* clkb. No stage has positive feedback around it. A duty loop compares the
+* averages of clk and clkb and moves the self-bias point through a bounded
+* current.
 *
 * In power-down the stage output x is held low, so clk is low and clkb
 * high, every node sits at a rail, and the duty loop's integrator is held
@@ -33,30 +34,40 @@ XCL   x     pd     vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ; clamp, stage is
 
 .subckt gabrix_restorer_out x clk clkb vdd vss
 * a small first inverter keeps the stage output light, so x swings nearly
-* rail to rail at ss_hot; its ratio puts its trip point on the stage's
+* rail to rail at ss_hot; its ratio puts its trip point on the stage's. The
+* taper after it keeps every node near 70 ps at ss_cold: with fanouts of
+* three to six, edges of 100 to 150 ps narrowed the shorter half of each
+* period from stage to stage, and a mismatch of a few points at y grew to a
+* stopped clock at the top code.
 XYP   y     x      vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 ; light load on x, trip point matched to the stage
 XYN   y     x      vss  vss  sg13_lv_nmos w=0.62u l=0.13u ng=1 ; light load on x
-XZP   z     y      vdd  vdd  sg13_lv_pmos w=2.5u  l=0.13u ng=2 ; drives both paths
-XZN   z     y      vss  vss  sg13_lv_nmos w=1.25u l=0.13u ng=1 ; drives both paths
+XWP   w     y      vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=2 ; taper, fanout two
+XWN   w     y      vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1 ; taper, fanout two
+XVP   v     w      vdd  vdd  sg13_lv_pmos w=4u    l=0.13u ng=2 ; taper, fanout two
+XVN   v     w      vss  vss  sg13_lv_nmos w=2u    l=0.13u ng=2 ; taper, fanout two
+XZP   z     v      vdd  vdd  sg13_lv_pmos w=8u    l=0.13u ng=4 ; drives both paths
+XZN   z     v      vss  vss  sg13_lv_nmos w=4u    l=0.13u ng=2 ; drives both paths
 
 * clk path, two inverters
-XAP   a     z      vdd  vdd  sg13_lv_pmos w=2.5u  l=0.13u ng=2 ; strong pull-up, clk falls with clkb rising
-XAN   a     z      vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1 ; matches the pass gate delay
-XBP   clk   a      vdd  vdd  sg13_lv_pmos w=2.5u  l=0.13u ng=2 ; drives the wake block
-XBN   clk   a      vss  vss  sg13_lv_nmos w=1.25u l=0.13u ng=1 ; drives the wake block
+XAP   a     z      vdd  vdd  sg13_lv_pmos w=4u    l=0.13u ng=2 ; strong pull-up, clk falls with clkb rising
+XAN   a     z      vss  vss  sg13_lv_nmos w=2u    l=0.13u ng=2 ; matches the pass gate delay
+XBP   clk   a      vdd  vdd  sg13_lv_pmos w=8u    l=0.13u ng=4 ; about 20 fF of wake block and wire
+XBN   clk   a      vss  vss  sg13_lv_nmos w=4u    l=0.13u ng=2 ; about 20 fF of wake block and wire
 
 * clkb path, an always-on pass gate and one inverter
-XTN   z     vdd    b    vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1 ; pass gate, delay of one inverter
-XTP   z     vss    b    vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1 ; pass gate, delay of one inverter
-XCP   clkb  b      vdd  vdd  sg13_lv_pmos w=2.5u  l=0.13u ng=2 ; drives the wake block
-XCN   clkb  b      vss  vss  sg13_lv_nmos w=1.25u l=0.13u ng=1 ; drives the wake block
+XTN   z     vdd    b    vss  sg13_lv_nmos w=2u    l=0.13u ng=2 ; pass gate, delay of one inverter
+XTP   z     vss    b    vdd  sg13_lv_pmos w=4u    l=0.13u ng=2 ; pass gate, delay of one inverter
+XCP   clkb  b      vdd  vdd  sg13_lv_pmos w=8u    l=0.13u ng=4 ; as clk
+XCN   clkb  b      vss  vss  sg13_lv_nmos w=4u    l=0.13u ng=2 ; as clk
 
 Cwy   y     vss  1f    ; estimated wire load
+Cww   w     vss  1f    ; estimated wire load
+Cwv   v     vss  1f    ; estimated wire load
 Cwz   z     vss  1f    ; estimated wire load
 Cwa   a     vss  1f    ; estimated wire load
 Cwb   b     vss  1f    ; estimated wire load
-Cwc   clk   vss  1f    ; estimated wire load inside the block
-Cwcb  clkb  vss  1f    ; estimated wire load inside the block
+Cwc   clk   vss  4f    ; estimated wire load to the wake block
+Cwcb  clkb  vss  4f    ; estimated wire load to the wake block
 .ends gabrix_restorer_out
 
 * ---------------------------------------------------------------------------

@@ -112,8 +112,8 @@ level `spice/gabrix.spice` holds only connections. The model is in
 |---|---|---|
 | gabrix_bias | iref pd trim0..trim4 bias_p bias_n vdd vss | Cascoded NMOS mirror from iref, a base leg of 32 LSB and binary legs of 1 to 16 LSB, into a PMOS diode and a replica NMOS diode that share one cascode gate |
 | gabrix_ring | bias_p bias_n pd tap vdd vss | Three current-starved inverters, a power-down clamp on every node, and an equal two-inverter buffer on every node (one tap, two dummies) |
-| gabrix_restorer | in pd clk clkb vdd vss | MIM coupling into a self-biased inverter, squaring inverters, matched clk and clkb paths with no positive feedback, and a duty loop held at its mid-point in power-down |
-| gabrix_release | clk clkb pd enable vdd vss | 64-edge ripple counter, reset by pd, retimed by a flop on the falling clk edge and two latches, so that the enable changes only while clk is low |
+| gabrix_restorer | in pd clk clkb vdd vss | MIM coupling into a self-biased inverter, a tapered chain of squaring inverters, matched clk and clkb paths with no positive feedback, and a duty loop held at its mid-point in power-down |
+| gabrix_release | clk clkb pd enable vdd vss | 64-edge ripple counter on clkb, reset by pd, retimed by a flop on the falling clk edge and two latches, so that the enable changes only while clk is low |
 | gabrix_enable_latch | d clk clkb pd q vdd vss | Latch open while clk is low, cleared by pd, with a wide pull-up into the clock gate |
 | gabrix_clock_gate | clk enable clk_gated vdd vss | NAND and inverter that pass clk to the core once enabled |
 | gabrix_wake | clk clkb pd clk_gated vdd vss | Release counter and register clock gate |
@@ -145,7 +145,7 @@ are listed below.
 | trim | bias, ring and restorer at all 32 codes, with the restorer's supply ramped where its operating point fails | step_max_pct, a_ps_ua, b_ps, code_span_ratio, target_error_pct |
 | model | bias, ring and restorer at codes 8 and 23 at the corner, a supply step and a temperature step, the fit, the model in Icarus and the whole generator at the code that the model picks | freq_error_pct and the fitted parameters |
 | phase | restorer, the wake block's retiming flop, latches and clock gate, and the core from a 3.6 GHz source, 20 mismatch samples at tt | phase_error_deg, phase_skew_deg |
-| startup | whole generator, pd released at 26 ns after a power-up in power-down with the reference pin joined at its level, stopped once settled | startup_ns, wrong_sequences, gate_clk_duty_min_pct, gate_clk_duty_max_pct |
+| startup | whole generator at the trim code `code` (26 unless set), pd released at 26 ns after a power-up in power-down with the reference pin joined at its level, stopped once settled | startup_ns, wrong_sequences, gate_clk_duty_min_pct, gate_clk_duty_max_pct, reg_clk_duty_min_pct, reg_clk_duty_max_pct (clk_reg after the gate opens) |
 | absent_reference | whole generator, iref removed while enabled, restored, then pd cycled | restart_ns, restart_wrong_sequences |
 | restorer | bias, ring and restorer from release | startup_ns (rail to rail and duty within 45 to 55%), clk_duty_pct, skew_ps |
 | restorer_loop | trim search, then bias, ring and restorer at that code, each restorer loop opened at its running operating point | phase_margin_deg, pm_selfbias_deg, pm_duty_deg |
@@ -161,13 +161,15 @@ are listed below.
 | restorer_step | duty loop response to a trip-point step | settling and overshoot |
 | core_phase | drawn core alone from a bench clock 1.15 times the corner's top ring frequency (`signoff/gabrix_core.toml`) | phase_error_deg |
 
-Two sweeps run outside CI and their results are kept in
+Three sweeps run outside CI and their results are kept in
 `doc/design_notes.rst`. `make crossings` runs the bias_release, ring_sweep,
 restorer and core benches at corners that the specification's ranges allow
 but the locked table does not hold (slow silicon cold at 1.32 V, fast
 silicon hot at 1.08 V, passives against transistors, and skewed sf and fs
 process). `make startup-mismatch` runs the startup bench over 20 mismatch
 samples at tt and over eight pd release times across one ring period.
+`make startup-mismatch-slow` runs it over 20 mismatch samples at ss_cold
+and ss_hot at code 31, the code that the lo bench takes there.
 
 The phase-noise figure is an estimate from .noise, because ngspice has no
 periodic noise analysis. It takes the starving devices' current noise at the
@@ -211,11 +213,16 @@ there (core_phase).
 ## 6. Status
 
 This release meets every binding row of the specification built so far at
-every corner and over the 20 mismatch samples, with the core extracted,
-except trim_error at the slow corners, which is out of reach of the trim,
-and core_phase_error at the slow corners, where the drawn core runs at the
-generator's own 2.8 GHz but not at 1.15 times it. What is not met is listed
-in `signoff/pending` with its best figure. The design review is in
+every corner and over the 20 mismatch samples at tt, with the core
+extracted, except trim_error at the slow corners, which is out of reach of
+the trim, and core_phase_error at the slow corners, where the drawn core
+runs at the generator's own 2.8 GHz but not at 1.15 times it. Start-up at
+the slow corners fails over mismatch. At code 31, 2 of the 20 mismatch
+samples at ss_cold and 2 of 20 at ss_hot never reach a correct sequence,
+because the restorer's clock stops after release or runs at 36 to 59% duty
+(`make startup-mismatch-slow`). What is not met is listed in
+`signoff/pending` with its best figure. The design review is in
 `doc/design_review.rst`, the design failures met so far, with their cause
 and fix, are in `doc/design_notes.rst`, and the recorded attempts at the
-slow-corner trim reach and at the register's margin are in `doc/attempts/`.
+slow-corner trim reach, the register's margin and the slow-corner start-up
+are in `doc/attempts/`.
