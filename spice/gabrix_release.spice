@@ -7,7 +7,8 @@
 * ---------------------------------------------------------------------------
 * The loop sees one gate per clock half, so it keeps up with the full-rate
 * clock at ss_hot. Its nodes are dynamic only for a half period while
-* running, and pd holds every one of them at a rail in power-down.
+* running, and pd holds every one of them at a rail in power-down, where
+* its clock rests high.
 * Hold stops the stage with bit low, which stops the ripple stages.
 .subckt gabrix_release_divider clk pd hold bit bitb vdd vss
 
@@ -27,7 +28,14 @@ XMN4   n3      clk     vss     vss sg13_lv_nmos w=1.0u  l=0.13u ng=1 ; evaluate 
 XMP5   toggle  charge  vdd     vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 ; drives the loop and the buffer
 XMN5   toggle  clk     n4      vss sg13_lv_nmos w=1.0u  l=0.13u ng=1 ; two-high stack
 XMN6   n4      charge  vss     vss sg13_lv_nmos w=1.0u  l=0.13u ng=1 ; two-high stack
-XMN7   toggle  pd      vss     vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; pd clears toggle, the only floating node at rest
+XMN7   toggle  pd      vss     vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; pd clears toggle
+
+* clkb rests high in power-down, which leaves sense and charge floating, and
+* charge drifting low turned XMP5 on against XMN7 (75 to 225 uA, pd_current)
+XMN8   sense   pd      vss     vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 ; holds sense low, XMP3 is off
+XMP6   charge  pd_bar  vdd     vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1 ; holds charge high, so XMP5 is off
+XMP7   pd_bar  pd      vdd     vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1 ; static control, minimum
+XMN9   pd_bar  pd      vss     vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 ; static control, minimum
 
 * ripple stage clocks
 XMNB   bitb    toggle  vss     vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ; light load on the loop node
