@@ -429,6 +429,10 @@ figure.
   with a duty of 25.05% at sf_cold_high (sf, 1.32 V, -40 C) (core, extracted,
   sweeps/crossings.toml). One recorded attempt (doc/attempts, fall_lead_1)
   moved the miss to tt.
-- The clk duty of the first periods after the clock gate opens spreads over
-  the 20 mismatch samples from 43.1 to 52.2%, three samples under 45%
-  (make startup-mismatch). Every sample starts without a wrong sequence.
+- Start-up at ss_cold and ss_hot over mismatch. At code 31, samples 2
+  and 17 of the 20 mismatch samples never reach a correct sequence at
+  either corner, because the restorer's clock stops or runs at 36 to 59%
+  duty. The other 18 start within 52.8 ns at ss_cold and 34.2 ns at
+  ss_hot, with no wrong sequence (startup, make startup-mismatch-slow).
+  Three recorded attempts (doc/attempts, slow_start) did not reach every
+  sample.

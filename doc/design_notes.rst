@@ -1062,3 +1062,13 @@ Two samples still stop, open
    first inverter slices a slow ring node, so its mismatch changes the shape
    of x, and with it where y slices x. Three recorded attempts did not
    reach every sample, and the case stays listed.
+
+Power-down current with the divider on clkb
+   With the release divider counting clkb, its clock rested high in
+   power-down, where its sense and charge nodes floated, and charge drifting
+   low turned on the output pull-up against the pd clamp on toggle. The
+   power-down current rose to 75 to 225 uA at the five corners (pd_current,
+   sign-off run of commit d970a94). A clamp on sense (low) and one on charge
+   (high) hold the divider in power-down, and the current is 1.28 uA worst
+   (pd_current, ff_hot, scratch run of commit 1f4d146). The clamps are off
+   while the generator runs.

@@ -7,7 +7,8 @@ Slow-corner start-up over mismatch, attempt 3: restorer taper, loop as before
 
 The taper, the balanced clock loads and the resized clock gate of attempt
 1, with the duty integrator kept at its 300 fF. This is the form that the
-project keeps.
+project keeps, with two clamps added afterwards that hold the release
+divider in power-down and are off while it runs.
 
 2. Run
 ======
