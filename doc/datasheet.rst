@@ -78,7 +78,7 @@ fast ones.
 ==========
 
 Every figure below is from the sign-off run of ``.ci/run`` on a clean clone
-of commit 641b62c, with the bench and corner named. The drawn core is
+of commit fdc040e, with the bench and corner named. The drawn core is
 simulated from its extracted layout and the other blocks from their
 schematics with estimated wire loads, except the model and test rows,
 which are from the model, the logic and its flow. A row that is not met
@@ -102,15 +102,15 @@ stands in ``signoff/pending`` with its reason and best figure.
      - met
    * - trim_step
      - 2% or less
-     - 1.84% worst (trim, ss_cold)
+     - 1.85% worst (trim, ss_cold)
      - met
    * - trim_error
      - 1% or less
-     - 0.36% (tt), 0.45% (ff_cold), 0.22% (ff_hot); 21.9% (ss_hot) and 24.4% (ss_cold) at the top code (lo)
+     - 0.33% (tt), 0.59% (ff_cold), 0.24% (ff_hot); 21.9% (ss_hot) and 24.4% (ss_cold) at the top code (lo)
      - unmet at the slow corners, out of reach
    * - duty_low, duty_high
      - 23.0 to 25.0%
-     - 23.78% (ss_hot) to 24.71% (ff_cold) (lo)
+     - 23.88% (ss_hot) to 24.78% (ff_cold) (lo)
      - met
    * - overlap
      - 8 ps or less
@@ -118,43 +118,43 @@ stands in ``signoff/pending`` with its reason and best figure.
      - met
    * - phase_error_typical
      - 1.0 degree or less
-     - 0.008 degree (lo, tt)
+     - 0.003 degree (lo, tt)
      - met
    * - phase_error_mismatch
      - 2.5 degrees or less, worst of 20
-     - 1.02 degree worst, one sigma 0.57 degree (phase, tt, 20 samples)
+     - 1.07 degree worst, one sigma 0.48 degree (phase, tt, 20 samples)
      - met
    * - startup_time
      - 80 ns or less
-     - 36.3 ns worst (startup, ss_cold)
-     - met
+     - 36.0 ns worst with nominal devices (startup, ss_cold); 2 of 20 mismatch samples at ss_cold and 2 of 20 at ss_hot never start (code 31)
+     - unmet over mismatch at ss_cold and ss_hot
    * - startup_sequence
      - none wrong
      - 0 at every corner (startup)
      - met
    * - restorer_startup
      - 20 ns or less
-     - 10.4 ns worst (restorer, ss_cold)
+     - 10.3 ns worst (restorer, ss_cold)
      - met
    * - restorer_stability
      - 45 degrees or more
-     - 57.8 degrees worst (restorer_loop, ss_cold)
+     - 71.6 degrees worst (restorer_loop, ss_cold)
      - met
    * - power_enabled
      - 6 mW or less
-     - 3.74 mW (power, tt)
+     - 4.48 mW (power, tt)
      - met
    * - power_down_current
      - 15 uA or less
-     - 1.19 uA worst (pd_current, ff_hot)
+     - 1.28 uA worst (pd_current, ff_hot)
      - met
    * - phase_noise, stretch
      - -95 dBc/Hz or less
-     - -81.6 to -74.6 dBc/Hz, an estimate from .noise (phase_noise)
+     - -81.6 to -75.2 dBc/Hz at tt, ss_hot and ff_hot, an estimate from .noise; no figure at ss_cold and ff_cold, where the bench's operating point does not converge (phase_noise)
      - unmet, gates nothing
    * - model_frequency
      - 3% or less
-     - 1.79% worst (model, ff_hot)
+     - 1.49% worst (model, ff_hot)
      - met
    * - test_count
      - 1 count or less
@@ -191,13 +191,13 @@ stands in ``signoff/pending`` with its reason and best figure.
 
 The rows of the project's own, all met in the same run, hold the 50% test
 tap (51.7 to 53.6% duty, lo), the trim at fast silicon and 1.08 V (within
-0.24% of 3.6 GHz, trim), the trim error where the trim reaches 900 MHz, the
-restorer's clk duty (48.6 to 49.5%, restorer) and its ripple over the LO
-window (0.51 point worst, lo, ss_cold), the clk duty at the clock gate's
-opening (47.5 to 50.5%, startup), the pulse-width slack of the prescaler's
-first flop (0.162 ns, flow), the restart after a lost reference (48.6 ns and
+0.25% of 3.6 GHz, trim), the trim error where the trim reaches 900 MHz, the
+restorer's clk duty (49.8 to 50.7%, restorer) and its ripple over the LO
+window (0.29 point worst, lo, ff_cold), the clk duty at the clock gate's
+opening (50.0 to 51.3%, startup), the pulse-width slack of the prescaler's
+first flop (0.162 ns, flow), the restart after a lost reference (42.4 ns and
 no wrong sequence, absent_reference, tt) and the LO edges into the mixer
-load at tt (50.2 ps rise and 41.6 ps fall, lo).
+load at tt (50.3 ps rise and 41.6 ps fall, lo).
 
 5. Frequency and trim
 =====================
@@ -224,8 +224,9 @@ other row holds there at the frequency that the top code gives.
 
 The four phases at tt in the last nanoseconds of the startup bench of the
 sign-off run are shown below, drawn by benches/plot_phases.py. Each phase
-falls about 7 ps before the next one rises at tt, which keeps every duty
-cycle just under 25% and adjacent phases from overlapping.
+falls about 6 ps before the next one rises at tt (a duty of 24.49% of a
+1114.7 ps period, lo), which keeps every duty cycle just under 25% and
+adjacent phases from overlapping.
 
 .. image:: gabrix_phases.png
 
@@ -233,14 +234,16 @@ cycle just under 25% and adjacent phases from overlapping.
 ===================================
 
 After pd falls the ring starts from its clamped state with a full edge, the
-restorer reaches rail-to-rail clocks within 10.4 ns at every corner, and the
+restorer reaches rail-to-rail clocks within 10.3 ns at every corner, and the
 release counter lets 64 clock edges pass before the clock gate opens while
 clk is low. The first register edge is therefore a full one at a corrected
 duty, and the sequence starts at I. The start-up at tt in the sign-off run
 is shown below, drawn by benches/plot_startup.py, with time counted from the
 release of pd. The sequence is correct with its period within 1% of settled
-after 18.7 to 36.3 ns (startup, five corners), and no wrong sequence is
-seen.
+after 18.9 to 36.0 ns (startup, five corners), and no wrong sequence is
+seen. These figures are for nominal devices. At ss_cold and ss_hot, code
+31, 2 of the 20 mismatch samples never reach a correct sequence, because
+the restorer's clock stops after release.
 
 .. image:: gabrix_startup.png
 
@@ -253,7 +256,7 @@ off. The ring clamp holds every ring node at the level that its own stage
 would drive, the restorer's stage is cut off with clk low and clkb high,
 and its duty loop is held at its mid-point. The register holds 1000, so
 lo_i and tap_i are high and the other outputs low, and the clock gate is
-closed. The supply current is then 1.19 uA or less at every corner
+closed. The supply current is then 1.28 uA or less at every corner
 (pd_current). The reference branch stays biased from iref, whose 10 uA is
 not part of that current.
 
@@ -267,11 +270,9 @@ power-up with pd low the register is not loaded and the LO fails until pd is
 cycled.
 
 In the absent_reference bench of the sign-off run at tt, iref was removed
-for 20 ns while the generator ran and then restored, and pd was raised for
-20 ns. After its release the sequence was correct within 48.6 ns, with no
-wrong sequence. The bench now removes iref for 15 ns and raises pd for
-15 ns, and gives 42.1 ns with no wrong sequence (scratch run of the
-committed bench, tt).
+for 15 ns while the generator ran and then restored, and pd was raised for
+15 ns. After its release the sequence was correct within 42.4 ns, with no
+wrong sequence.
 
 9. Layout
 =========
@@ -399,11 +400,11 @@ code. The results of the sign-off run are listed below.
 =========  ====  ===========  =================  ==========
 Corner     Code  Model (MHz)  Transistors (MHz)  Error (%)
 =========  ====  ===========  =================  ==========
-tt         26    898.86       904.25             0.60
-ss_hot     31    701.79       702.74             0.14
-ss_cold    31    680.46       679.36             0.16
-ff_cold    5     896.21       904.61             0.93
-ff_hot     2     903.99       920.50             1.79
+tt         26    902.85       904.35             0.17
+ss_hot     31    703.60       702.81             0.11
+ss_cold    31    681.85       679.61             0.33
+ff_cold    5     899.31       905.84             0.72
+ff_hot     2     907.06       920.77             1.49
 =========  ====  ===========  =================  ==========
 
 12. Unmet figures
@@ -421,18 +422,17 @@ figure.
   generator runs at its own 2.8 GHz there with every other row met, but
   without the 15% margin of the plan. Three recorded attempts
   (doc/attempts, core_margin) did not reach it.
-- phase_noise, a stretch row, at -81.6 to -74.6 dBc/Hz against -95 dBc/Hz,
-  an estimate from .noise dominated by the starving current's noise.
+- phase_noise, a stretch row, at -81.6 to -75.2 dBc/Hz against -95 dBc/Hz
+  at tt, ss_hot and ff_hot, an estimate from .noise dominated by the
+  starving current's noise. At ss_cold and ff_cold the bench's operating
+  point does not converge, so it gives no figure there.
 - Duty and gap at two skewed crossings outside the locked corners. The
   fall-to-rise gap follows the process skew, so the duty is 22.32% at
   fs_hot_low (fs, 1.08 V, 85 C) and the adjacent phases overlap by 0.41 ps
   with a duty of 25.05% at sf_cold_high (sf, 1.32 V, -40 C) (core, extracted,
   sweeps/crossings.toml). One recorded attempt (doc/attempts, fall_lead_1)
   moved the miss to tt.
-- Start-up at ss_cold and ss_hot over mismatch. At code 31, samples 2
-  and 17 of the 20 mismatch samples never reach a correct sequence at
-  either corner, because the restorer's clock stops or runs at 36 to 59%
-  duty. The other 18 start within 52.8 ns at ss_cold and 34.2 ns at
-  ss_hot, with no wrong sequence (startup, make startup-mismatch-slow).
-  Three recorded attempts (doc/attempts, slow_start) did not reach every
-  sample.
+- Start-up at ss_cold and ss_hot over mismatch. At code 31, 2 of the 20
+  mismatch samples at each corner never reach a correct sequence, because
+  the restorer's clock stops after release. Three recorded attempts
+  (doc/attempts, slow_start) did not reach it.

@@ -1070,5 +1070,16 @@ Power-down current with the divider on clkb
    power-down current rose to 75 to 225 uA at the five corners (pd_current,
    sign-off run of commit d970a94). A clamp on sense (low) and one on charge
    (high) hold the divider in power-down, and the current is 1.28 uA worst
-   (pd_current, ff_hot, scratch run of commit 1f4d146). The clamps are off
+   (pd_current, ff_hot, sign-off run of commit fdc040e). The clamps are off
    while the generator runs.
+
+Phase-noise bench operating point with the tapered restorer, open
+   The phase_noise bench gave no figure at ss_cold, where ngspice's
+   transient operating-point search stopped with a timestep too small, nor
+   at ff_cold, where it ran at least 20 minutes without one (sign-off run
+   of commit fdc040e). It converged at all five corners in the run of
+   commit 641b62c, and the tapered restorer is the only change to its
+   circuits since. The restorer sits at its operating point there with pd
+   low, as the ring tap's load only, so its added inverters all bias near
+   their trip points; that cause was not probed. The case is listed
+   (phase-noise-op).

@@ -23,9 +23,9 @@ The ring is free-running and a 5-bit binary current trim sets its frequency.
 
 This release works on transistors at all five corners with its core drawn
 and extracted: every LO cycle is correct at tt, ss_hot, ss_cold, ff_cold and
-ff_hot, the slow corners at the top trim code. Every figure below is from
-the sign-off run of `.ci/run` on a clean clone of commit 641b62c (bench and
-corner named). In the generator's benches the drawn core is simulated from
+ff_hot with nominal devices, the slow corners at the top trim code. Every
+figure below is from the sign-off run of `.ci/run` on a clean clone of
+commit fdc040e (bench and corner named). In the generator's benches the drawn core is simulated from
 its extracted layout and the other blocks from their schematics with
 estimated wire loads, except the model and test rows, which are from the
 model, the logic and its flow. Rows that are not met stand in
@@ -37,37 +37,35 @@ mode and the model.
 |---|---|---|---|
 | function_typical | 16 good cycles or more | 25 (lo, tt) | met |
 | function_corners | 16 good cycles or more | 25 or 26 at every corner (lo) | met |
-| trim_step | 2% or less | 1.84% worst (trim, ss_cold) | met |
-| trim_error | 1% or less | 0.36% (lo, tt), 0.45% (lo, ff_cold), 0.22% (lo, ff_hot); 21.9% (ss_hot) and 24.4% (ss_cold) at the top code, out of reach | open |
-| duty_low, duty_high | 23.0 to 25.0% | 23.78% (lo, ss_hot) to 24.71% (lo, ff_cold) | met |
+| trim_step | 2% or less | 1.85% worst (trim, ss_cold) | met |
+| trim_error | 1% or less | 0.33% (lo, tt), 0.59% (lo, ff_cold), 0.24% (lo, ff_hot); 21.9% (ss_hot) and 24.4% (ss_cold) at the top code, out of reach | open |
+| duty_low, duty_high | 23.0 to 25.0% | 23.88% (lo, ss_hot) to 24.78% (lo, ff_cold) | met |
 | overlap | 8 ps or less | 0 ps at every corner (lo) | met |
-| phase_error_typical | 1.0 degree or less | 0.008 degree (lo, tt) | met |
-| phase_error_mismatch | 2.5 degrees or less, worst of 20 | 1.02 degree, one sigma 0.57 (phase, tt, 20 samples) | met |
-| startup_time | 80 ns or less | 36.3 ns worst (startup, ss_cold) | met |
+| phase_error_typical | 1.0 degree or less | 0.003 degree (lo, tt) | met |
+| phase_error_mismatch | 2.5 degrees or less, worst of 20 | 1.07 degree, one sigma 0.48 (phase, tt, 20 samples) | met |
+| startup_time | 80 ns or less | 36.0 ns worst with nominal devices (startup, ss_cold); 2 of 20 mismatch samples at ss_cold and 2 of 20 at ss_hot never start (code 31) | unmet over mismatch at ss_cold and ss_hot |
 | startup_sequence | none wrong | 0 at every corner (startup) | met |
-| restorer_startup | 20 ns or less | 10.4 ns worst (restorer, ss_cold) | met |
-| restorer_stability | 45 degrees or more | 57.8 worst (restorer_loop, ss_cold, ring input) | met |
-| power_enabled | 6 mW or less | 3.74 mW (power, tt) | met |
-| power_down_current | 15 uA or less | 1.19 uA worst (pd_current, ff_hot) | met |
-| phase_noise, stretch | -95 dBc/Hz or less | -81.6 to -74.6 dBc/Hz estimate from .noise (phase_noise) | not met, gates nothing |
-| model_frequency | 3% or less | 1.79% worst (model, ff_hot) | met |
+| restorer_startup | 20 ns or less | 10.3 ns worst (restorer, ss_cold) | met |
+| restorer_stability | 45 degrees or more | 71.6 worst (restorer_loop, ss_cold, ring input) | met |
+| power_enabled | 6 mW or less | 4.48 mW (power, tt) | met |
+| power_down_current | 15 uA or less | 1.28 uA worst (pd_current, ff_hot) | met |
+| phase_noise, stretch | -95 dBc/Hz or less | -81.6 to -75.2 dBc/Hz estimate from .noise at tt, ss_hot and ff_hot; no figure at ss_cold and ff_cold, where the bench's operating point does not converge (phase_noise) | not met, gates nothing |
+| model_frequency | 3% or less | 1.49% worst (model, ff_hot) | met |
 | test_count, test_flag, test_bench, test_reset | 1 count, no wrong flag, no failure, no unknown | 0, 0, 0 of 75, 0 (test_mode) | met |
 | flow_setup, flow_hold, flow_route | 0 ns or more, no violation | 0.071 ns, 0.104 ns, 0 (flow) | met |
 | core_phase_error (drawn core) | 1.0 degree or less | 0.003 to 0.017 degree at tt and the fast corners; token lost at ss_hot and ss_cold from the 3.22 GHz bench clock (core_phase, extracted) | open |
 
 Rows of the project's own guard the 50% test tap (51.7 to 53.6%, lo), the
-crossing of fast silicon with the low supply (within 0.24% of 3.6 GHz,
+crossing of fast silicon with the low supply (within 0.25% of 3.6 GHz,
 trim at ff_cold and ff_hot with vdd = 1.08 V), the trim error where the
 trim reaches 900 MHz (tt, ff_cold and ff_hot), the clk duty at the
-restorer output (48.6 to 49.5%, restorer) and its peak-to-peak ripple over
-the LO window (0.51 point worst, lo, ss_cold), the clk duty at the clock
-gate's opening (47.5 to 50.5%, startup), the pulse-width slack of the first
+restorer output (49.8 to 50.7%, restorer) and its peak-to-peak ripple over
+the LO window (0.29 point worst, lo, ff_cold), the clk duty at the clock
+gate's opening (50.0 to 51.3%, startup), the pulse-width slack of the first
 prescaler flop (0.162 ns, flow), the restart after a lost reference
-(48.6 ns and no wrong sequence, absent_reference, tt) and the LO edges into
-the mixer load at tt (50.2 ps rise and 41.6 ps fall, lo). All of them are
-met. The absent_reference bench was shortened after that run, and at tt it
-now gives a restart of 42.1 ns with no wrong sequence (scratch run of the
-committed bench).
+(42.4 ns and no wrong sequence, absent_reference, tt) and the LO edges into
+the mixer load at tt (50.3 ps rise and 41.6 ps fall, lo). All of them are
+met.
 
 The four phases at tt in the last nanoseconds of the startup bench are shown
 below. The plot was made by benches/plot_phases.py from the startup run at tt
@@ -219,7 +217,7 @@ the trim, and core_phase_error at the slow corners, where the drawn core
 runs at the generator's own 2.8 GHz but not at 1.15 times it. Start-up at
 the slow corners fails over mismatch. At code 31, 2 of the 20 mismatch
 samples at ss_cold and 2 of 20 at ss_hot never reach a correct sequence,
-because the restorer's clock stops after release or runs at 36 to 59% duty
+because the restorer's clock stops after release
 (`make startup-mismatch-slow`). What is not met is listed in
 `signoff/pending` with its best figure. The design review is in
 `doc/design_review.rst`, the design failures met so far, with their cause
