@@ -126,7 +126,7 @@ stands in ``signoff/pending`` with its reason and best figure.
      - met
    * - startup_time
      - 80 ns or less
-     - 36.0 ns worst with nominal devices (startup, ss_cold); 2 of 20 mismatch samples at ss_cold and 2 of 20 at ss_hot never start (code 31)
+     - 36.0 ns worst with nominal devices (startup, ss_cold); 2 of 20 mismatch samples at ss_cold and 2 of 20 at ss_hot never start (startup, code 31, make startup-mismatch-slow on the circuit of d970a94)
      - unmet over mismatch at ss_cold and ss_hot
    * - startup_sequence
      - none wrong
@@ -243,7 +243,8 @@ release of pd. The sequence is correct with its period within 1% of settled
 after 18.9 to 36.0 ns (startup, five corners), and no wrong sequence is
 seen. These figures are for nominal devices. At ss_cold and ss_hot, code
 31, 2 of the 20 mismatch samples never reach a correct sequence, because
-the restorer's clock stops after release.
+the restorer's clock stops after release (make startup-mismatch-slow on the
+circuit of commit d970a94).
 
 .. image:: gabrix_startup.png
 
@@ -434,5 +435,6 @@ figure.
   moved the miss to tt.
 - Start-up at ss_cold and ss_hot over mismatch. At code 31, 2 of the 20
   mismatch samples at each corner never reach a correct sequence, because
-  the restorer's clock stops after release. Three recorded attempts
-  (doc/attempts, slow_start) did not reach it.
+  the restorer's clock stops after release (make startup-mismatch-slow on
+  the circuit of commit d970a94). Three recorded attempts (doc/attempts,
+  slow_start) did not reach it.

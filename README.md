@@ -43,7 +43,7 @@ mode and the model.
 | overlap | 8 ps or less | 0 ps at every corner (lo) | met |
 | phase_error_typical | 1.0 degree or less | 0.003 degree (lo, tt) | met |
 | phase_error_mismatch | 2.5 degrees or less, worst of 20 | 1.07 degree, one sigma 0.48 (phase, tt, 20 samples) | met |
-| startup_time | 80 ns or less | 36.0 ns worst with nominal devices (startup, ss_cold); 2 of 20 mismatch samples at ss_cold and 2 of 20 at ss_hot never start (code 31) | unmet over mismatch at ss_cold and ss_hot |
+| startup_time | 80 ns or less | 36.0 ns worst with nominal devices (startup, ss_cold); 2 of 20 mismatch samples at ss_cold and 2 of 20 at ss_hot never start (startup, code 31, `make startup-mismatch-slow` on the circuit of d970a94) | unmet over mismatch at ss_cold and ss_hot |
 | startup_sequence | none wrong | 0 at every corner (startup) | met |
 | restorer_startup | 20 ns or less | 10.3 ns worst (restorer, ss_cold) | met |
 | restorer_stability | 45 degrees or more | 71.6 worst (restorer_loop, ss_cold, ring input) | met |
